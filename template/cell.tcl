@@ -7,10 +7,16 @@ namespace eval emq {
     }
 }
 
-proc emq::cell_begin {name sites} {
+# Start a cell of the given width. The schematic's ports give the port order, and its
+# devices are what the chains must draw.
+proc emq::cell_begin {name sites cdl} {
+    variable schematic
     check_width $sites
     rules_load
     frame_derive
+    schematic_read $cdl $name
+    port_order $schematic(ports)
+    chains_reset
     magic::drc off
 
     # the standard-cell device types are locked in the kit's tech file

@@ -338,3 +338,88 @@ proc emq::split_strap {x landing_x} {
     m1_bar $landing_x [pad_y] [contact_y p]
     mcon_pair $x [contact_y p]
 }
+
+# diffusion of one row from x1 to x2
+proc emq::strip_span {type x1 x2} {
+    variable y
+    if {$type eq "n"} {
+        paint ndiff $x1 $y(ndiff_bottom) $x2 $y(ndiff_top)
+    } else {
+        paint pdiff $x1 $y(pdiff_bottom) $x2 $y(pdiff_top)
+    }
+}
+
+# poly under the NMOS row from the gate at x1 to the gate at x2; no other NMOS gate
+# may stand between them
+proc emq::under {x1 x2} {
+    variable y
+    variable frame
+    set edge [expr {[rule poly.space] / 2.0}]
+    if {$y(under_bottom) < $edge - 1e-6} {
+        error [format "under: poly under the NMOS row would end %.3f um from the cell edge, the rule table needs %.3f" \
+            $y(under_bottom) $edge]
+    }
+    if {$y(under_top) < $y(ndiff_bottom) - [rule poly.endcap] - 1e-6} {
+        error "under: poly under the NMOS row would miss the gate ends"
+    }
+    set half [expr {$frame(gate_length) / 2.0}]
+    lassign [span [list $x1 $x2]] left right
+    paint poly [expr {$left - $half}] $y(under_bottom) [expr {$right + $half}] $y(under_top)
+}
+
+# li from the NMOS contact at x up to the top of the channel
+proc emq::riser {x} {
+    variable y
+    set half [expr {[rule li.width] / 2.0}]
+    paint locali [expr {$x - $half}] $y(nli_bottom) [expr {$x + $half}] $y(channel_top)
+}
+
+# A diffusion net that changes column between the rows: up from the NMOS contact at
+# rise_x, along the channel, and up into the PMOS contact at drop_x.
+proc emq::cross {rise_x drop_x} {
+    riser $rise_x
+    channel [expr {$rise_x - [rule li.width] / 2.0}] [expr {$drop_x + [rule li.width] / 2.0}]
+    drop $drop_x
+}
+
+# met1 wire at PMOS contact level from x1 to x2
+proc emq::p_wire {x1 x2} {
+    set half [expr {[rule m1.width] / 2.0}]
+    set y0 [contact_y p]
+    m1 $x1 [expr {$y0 - $half}] $x2 [expr {$y0 + $half}]
+}
+
+# met1 path of minimum width through the points x1 y1 x2 y2 ..., each segment
+# horizontal or vertical, with its ends extended by half the width
+proc emq::m1_path {points} {
+    set half [expr {[rule m1.width] / 2.0}]
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} {
+            break
+        }
+        lassign [span [list $x1 $x2]] left right
+        lassign [span [list $y1 $y2]] bottom top
+        m1 [expr {$left - $half}] [expr {$bottom - $half}] [expr {$right + $half}] [expr {$top + $half}]
+    }
+}
+
+# li from the PMOS contact at x down through the channel into the pad row
+proc emq::drop_to_pad {x} {
+    variable y
+    set half [expr {[rule li.width] / 2.0}]
+    paint locali [expr {$x - $half}] $y(padli_bottom) [expr {$x + $half}] $y(pli_top)
+}
+
+# met1 landing of two mcons on channel li at x
+proc emq::channel_landing {x} {
+    set half [landing_half]
+    channel [expr {$x - $half}] [expr {$x + $half}]
+    mcon_pair $x [channel_y]
+}
+
+# met1 wire at channel level from x1 to x2
+proc emq::channel_wire {x1 x2} {
+    set half [expr {[rule m1.width] / 2.0}]
+    set y0 [channel_y]
+    m1 $x1 [expr {$y0 - $half}] $x2 [expr {$y0 + $half}]
+}

@@ -117,6 +117,10 @@ proc emq::frame_derive {} {
     set y(channel_bottom) [expr {$y(padli_top) + [rule li.space]}]
     set y(channel_top) [expr {$y(channel_bottom) + [rule li.width]}]
 
+    # poly under the NMOS diffusion, joining two neighbouring gates of one net
+    set y(under_top) [expr {$y(ndiff_bottom) - [rule poly.diff_space]}]
+    set y(under_bottom) [expr {$y(under_top) - $frame(gate_length)}]
+
     set y(vgnd_li_top) [expr {$frame(rail_li) / 2.0}]
     set y(vpwr_li_bottom) [expr {$frame(height) - $frame(rail_li) / 2.0}]
     set y(vgnd_m1_top) [expr {$frame(rail_m1) / 2.0}]

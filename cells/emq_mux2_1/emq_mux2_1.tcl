@@ -1,73 +1,67 @@
 # emq_mux2_1 layout: Y = !(S ? A1 : A0), two transmission gates and an output inverter
 source [file join [file dirname [file normalize [info script]]] .. .. template emq.tcl]
 
-emq::port_order {A0 A1 S VGND VNB VPB VPWR Y}
-emq::cell_begin emq_mux2_1 22
+emq::cell_begin emq_mux2_1 14 [file join [file dirname [file normalize [info script]]] emq_mux2_1.cdl]
+
+# Inverters share the rail contacts. The transmission gates share their S line, so the
+# PMOS chain sits one contact pitch left of the NMOS chain and A1, M and A0 each cross
+# one column to the left on the way up.
+emq::chain n {Y (M) VGND (S) S_N}
+emq::chain n {A1 (S) M (S_N) A0}
+emq::chain p {Y (M) VPWR (S) S_N}
+emq::chain p {A1 (S_N) M (S) A0}
+emq::place -start 0.19 -apart {n 3}
+emq::draw_chains
 
 proc t {k} {return [emq::track $k]}
-set strap [emq::beside_strap]
-set bar [emq::beside_bar]
+set reach [expr {[emq::landing_half] - [emq::rule li.width] / 2.0}]
+set beside [emq::beside_strap]
+set step [expr {[emq::rule li.width] + [emq::rule li.space]}]
 
-# diffusion: select inverter, transmission gates, output inverter
-foreach type {n p} {
-    emq::strip $type [t 1] [t 3]
-    emq::strip $type [t 6] [t 15]
-    emq::strip $type [t 18] [t 20]
-    foreach k {1 3 6 11 15 18 20} {
-        emq::contact $type [t $k]
-    }
-    emq::tie $type [t 1]
-    emq::tie $type [t 18]
-}
+# Y on li at the left edge of its contacts; M and S pads follow at the least spacing
+set y_strap [expr {[emq::node_x n Y] - $reach}]
+emq::strap $y_strap
+set m_pad [expr {$y_strap + $beside}]
+emq::pad $m_pad
+set sn_strap [expr {[emq::node_x n S_N] + $reach}]
+emq::strap $sn_strap
+set s_pad [expr {$sn_strap - $beside}]
+emq::pad $s_pad
+emq::finger [t 4]
 
-# gates: S and M on full columns, the transmission gates offset
-emq::column [t 2]
-emq::column [t 19]
-emq::transistor p [t 7]
-emq::transistor n [t 10]
-emq::transistor p [t 12]
-emq::transistor n [t 14]
+# S also reaches the transmission gates' S line under the NMOS row
+emq::under [emq::gate_x n S 0] [emq::gate_x n S 1]
 
-# straps: S_N, A0, A1 and Y on li, M on met1
-foreach k {3 6 15 20} {
-    emq::strap [t $k]
-}
-emq::m1_strap [t 11]
+# crossings: A1 rises on track 8, M and A0 follow at li spacing with the S_N pads between
+set a1_rise [t 8]
+set sn_p_pad [expr {$a1_rise - $beside}]
+set m_drop [expr {$a1_rise + $step}]
+set a0_rise [expr {[emq::node_x n A0] + $reach}]
+set sn_n_pad [expr {$a0_rise - $beside}]
+set m_rise [expr {$sn_n_pad - $beside}]
+set a0_drop [expr {$m_rise + $step}]
+emq::cross $a1_rise [emq::node_x p A1]
+emq::cross $m_rise $m_drop
+emq::cross $a0_rise $a0_drop
 
-# S: pin pad on the poly lane from the inverter gate to the TG0 PMOS gate, then the
-# channel over M to the TG1 NMOS gate
-set p0_pad [expr {[t 6] + $strap}]
-set n1_pad [expr {[t 15] - $strap}]
-emq::pin_pad 4
-emq::pad $p0_pad
-emq::lane [t 2] $p0_pad
-emq::pad $n1_pad
-emq::finger [t 7]
-emq::finger [t 14]
-emq::channel [t 7] [t 14]
+# S_N: pad-row li from its strap to the PMOS gate pad, pad-level met1 to the NMOS gate pad
+emq::pad $sn_p_pad
+emq::pad_li $sn_strap $sn_p_pad
+emq::pad $sn_n_pad
+emq::pad_landing $sn_p_pad
+emq::pad_landing $sn_n_pad
+emq::pad_wire $sn_p_pad $sn_n_pad
 
-# S_N: pad-level met1 from the inverter strap to the TG0 NMOS gate pad, then pad-row li
-# across the M column to the TG1 PMOS gate pad
-set sn_landing [emq::landing_left_of [expr {[t 4] - [emq::rule li.width] / 2.0}]]
-set n0_pad [expr {[t 11] - $bar}]
-set p1_pad [expr {$n1_pad - [emq::pad_pitch]}]
-emq::strap_to_pad [t 3] $sn_landing $n0_pad
-emq::pad $p1_pad
-emq::pad_li $n0_pad $p1_pad
-emq::lane $n0_pad [t 10]
-emq::lane $p1_pad [t 12]
-
-# M: pad-level met1 from the bar to the output inverter pad
-set m_pad [expr {[t 20] - $strap}]
-emq::wire_to_pad [t 11] $m_pad
-emq::lane $m_pad [t 19]
+# M: PMOS-level met1 from its PMOS contact back to the output inverter's pad
+set m_bar [expr {$m_pad + [emq::rule mcon.size] + [emq::rule mcon.space] / 2.0 - [emq::rule m1.width] / 2.0}]
+emq::mcon_pair [emq::node_x p M] [emq::contact_y p]
+emq::m1_path [list [emq::node_x p M] [emq::contact_y p] $m_bar [emq::contact_y p] $m_bar [emq::pad_y]]
+emq::pad_landing $m_pad
 
 # pins
-set pad_y [emq::pad_y]
-emq::pin A0 [t 6] [emq::m1_track 1] input
-emq::pin A1 [t 15] [emq::m1_track 1] input
-emq::pin S [t 4] $pad_y input
-emq::pin S [t 7] [emq::channel_y] input
-emq::pin Y [t 20] [emq::m1_track 1] output
+emq::pin Y [t 1] [emq::m1_track 1] output
+emq::pin S [t 4] [emq::pad_y] input
+emq::pin A1 [t 8] [emq::m1_track 1] input
+emq::pin A0 [t 12] [emq::m1_track 1] input
 
 emq::cell_end emq_mux2_1

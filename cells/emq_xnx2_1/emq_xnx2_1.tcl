@@ -2,92 +2,99 @@
 # stack; X_N from an output inverter
 source [file join [file dirname [file normalize [info script]]] .. .. template emq.tcl]
 
-emq::port_order {A B VGND VNB VPB VPWR X X_N}
-emq::cell_begin emq_xnx2_1 21
+emq::cell_begin emq_xnx2_1 15 [file join [file dirname [file normalize [info script]]] emq_xnx2_1.cdl]
+
+# The inverters share their rail contacts. In the core the PMOS half of the
+# transmission gate shares the A line with the stack, and the NMOS half (gate A_N)
+# sits past the end of the PMOS row.
+emq::chain n {X_N (X) VGND (A) A_N}
+emq::chain n {VGND (A) N1 (B) X (A_N) B}
+emq::chain p {X_N (X) VPWR (A) A_N}
+emq::chain p {B (A) X (B) A}
+emq::place -start 0.155
+emq::draw_chains
 
 proc t {k} {return [emq::track $k]}
-set strap [emq::beside_strap]
-set gap [expr {[emq::rule li.space] + 2.0 * [emq::landing_half]}]
+set reach [expr {[emq::landing_half] - [emq::rule li.width] / 2.0}]
+set beside [emq::beside_strap]
+set step [expr {[emq::rule li.width] + [emq::rule li.space]}]
+set half_pad [expr {[emq::pair_half [emq::rule licon.size] [emq::rule licon.space]] + [emq::rule licon.poly_side]}]
+set half_line [expr {$emq::frame(gate_length) / 2.0}]
 
-# diffusion: A inverter; transmission gate, NMOS stack and X inverter on one NMOS strip
-foreach type {n p} {
-    emq::strip $type [t 1] [t 3]
-    foreach k {1 3 6 11} {
-        emq::contact $type [t $k]
-    }
-    emq::tie $type [t 1]
-    emq::tie $type [t 16]
-}
-emq::strip n [t 6] [t 19]
-emq::strip p [t 6] [t 13]
-emq::strip p [t 16] [t 19]
-foreach k {16 19} {
-    emq::contact n [t $k]
-    emq::contact p [t $k]
-}
-emq::contact p [t 13]
+# inverters: X_N strap, X and A pads at the least pitch, A_N strap
+set xn_strap [expr {[emq::node_x n X_N] - $reach}]
+emq::strap $xn_strap
+set x_pad [expr {$xn_strap + $beside}]
+emq::pad $x_pad
+set a_pad [expr {$x_pad + [emq::pad_pitch]}]
+emq::pad $a_pad
+set an_strap [expr {$a_pad + $beside}]
+emq::strap $an_strap
 
-# gates
-emq::column [t 2]
-emq::column [t 12]
-emq::column [t 18]
-emq::transistor p [t 7]
-emq::transistor n [t 10]
-emq::transistor n [t 15]
+# A: poly lane from the inverter's pad to the core's A line, under the A_N strap
+set a_line [emq::gate_x n A 1]
+emq::lane $a_pad $a_line
 
-# straps on li: A_N, B and X_N
-foreach k {3 6 19} {
-    emq::strap [t $k]
-}
-
-# X: li from the NMOS contact into the pad row, met1 from there to the PMOS contact
-set n0_pad [emq::pad_at_gate [t 10] -1]
-set x_landing [expr {$n0_pad + [emq::landing_pitch]}]
-emq::split_strap [t 11] $x_landing
-
-# A: pin pad on the lane to the TG PMOS gate, then the channel over X to the PMOS
-# source at track 13 and the stack gate
-set p0_pad [expr {[t 6] + $strap}]
-emq::pin_pad 4
-emq::pad $p0_pad
-emq::lane [t 2] $p0_pad
-emq::finger [t 7]
-emq::drop [t 13]
-
-# B pad clears the X landing; the stack gate pad clears the B pad
-set b_pad [expr {$x_landing + $gap}]
-set a_stack_pad [expr {$b_pad + [emq::pad_pitch]}]
+# B: PMOS contact down into the pad row, pad-row li to the B line's pad
+set b_drop [expr {[emq::node_x p B] + $reach}]
+emq::drop_to_pad $b_drop
+set b_line [emq::gate_x n B]
+set b_pad [expr {$a_line + $half_line + [emq::rule poly.space] + $half_pad}]
 emq::pad $b_pad
-emq::lane [t 12] $b_pad
-emq::pad $a_stack_pad
-emq::lane $a_stack_pad [t 15]
-emq::finger [t 15]
-emq::channel [t 7] [t 15]
+emq::pad_li $b_drop $b_pad
 
-# A_N: pad-level met1 from the inverter strap to the TG NMOS gate pad
-set an_landing [emq::landing_left_of [expr {[t 4] - [emq::rule li.width] / 2.0}]]
-emq::strap_to_pad [t 3] $an_landing $n0_pad
+# X crosses from its PMOS contact to its NMOS contact in the channel
+set x_drop [expr {[emq::node_x p X] - $reach}]
+set x_rise [expr {$b_pad + $beside}]
+emq::cross $x_rise $x_drop
 
-# B: NMOS-level met1 from the B contact to a landing over the stack's inner node
-set b_landing [t 13]
-emq::n_link [t 6] $b_landing
-emq::rise $b_landing
+# A_N: pad on the NMOS gate beyond the crossing
+set an_pad [expr {$x_rise + $beside}]
+emq::pad $an_pad
 
-# X to the output inverter: pad-level met1
-set x_pad [expr {[t 19] - $strap}]
-emq::wire_to_pad $x_landing $x_pad
+# B, NMOS side: contact up into the pad row, landing clear of the A_N landing above
+set landing [expr {[emq::landing_half] + [emq::rule m1.mcon_end]}]
+set b_rise [expr {$an_pad + [emq::landing_half] + $step - [emq::rule li.width] / 2.0}]
+emq::rise $b_rise
+set b_landing [expr {$an_pad + 2.0 * $landing + [emq::rule m1.space]}]
+emq::pad_li $b_rise [expr {$b_landing + [emq::landing_half]}]
 
-# pins
+# B: pad-level met1 from the B pad to the NMOS side
+emq::pad_landing $b_pad
+emq::pad_landing $b_landing
+emq::pad_wire $b_pad $b_landing
+
+# A_N: channel-level met1 from the strap to the NMOS gate pad
+set an_landing [expr {$b_drop - $step - [emq::landing_half] + [emq::rule li.width] / 2.0}]
+emq::channel $an_strap $an_landing
+emq::channel_landing $an_landing
+emq::finger $an_pad
+emq::channel_landing $an_pad
+emq::channel_wire $an_landing $an_pad
+
+# X: NMOS-level met1 back to the inverter's pad
+set x_bar [expr {$x_pad + [emq::landing_half] - [emq::rule m1.width] / 2.0}]
+emq::mcon_pair [emq::node_x n X] [emq::contact_y n]
+emq::m1_path [list [emq::node_x n X] [emq::contact_y n] $x_bar [emq::contact_y n] $x_bar [emq::pad_y]]
+emq::pad_landing $x_pad
+
+# A: PMOS-level met1 from the MP2 source back to the inverter's pad
+set a_bar [expr {$a_pad - [emq::landing_half] + [emq::rule m1.width] / 2.0}]
+emq::mcon_pair [emq::node_x p A] [emq::contact_y p]
+emq::m1_path [list [emq::node_x p A] [emq::contact_y p] $a_bar [emq::contact_y p] $a_bar [emq::pad_y]]
+emq::pad_landing $a_pad
+
+# pins, with a label on every li and met1 piece of a pin's net
 set pad_y [emq::pad_y]
-emq::pin A [t 4] $pad_y input
-emq::pin A [t 7] [emq::channel_y] input
-emq::pin B [t 6] [emq::m1_track 4] input
-emq::pin B $b_landing [emq::contact_y n] input
-emq::pin_m1 B [expr {([t 6] + $b_landing) / 2.0}] [emq::contact_y n] input
-emq::pin X [t 11] $pad_y output
-emq::pin X [t 11] [emq::contact_y p] output
-emq::pin X $x_pad $pad_y output
-emq::pin_m1 X $x_landing $pad_y output
-emq::pin X_N [t 19] [emq::m1_track 1] output
+emq::pin X_N [t 1] [emq::m1_track 1] output
+emq::pin X [t 1] $pad_y output
+emq::pin X [t 10] [emq::m1_track 1] output
+emq::pin_m1 X [expr {($x_bar + [emq::node_x n X]) / 2.0}] [emq::contact_y n] output
+emq::pin A [t 3] $pad_y input
+emq::pin A [t 10] [emq::m1_track 6] input
+emq::pin_m1 A [expr {($a_bar + [emq::node_x p A]) / 2.0}] [emq::contact_y p] input
+emq::pin B [t 8] $pad_y input
+emq::pin B [t 12] [emq::m1_track 1] input
+emq::pin_m1 B [expr {($b_pad + $b_landing) / 2.0}] $pad_y input
 
 emq::cell_end emq_xnx2_1

@@ -1,8 +1,7 @@
 # emq_xnx2b_1 layout: X = A ^ B from two transmission gates, X_N from an output inverter
 source [file join [file dirname [file normalize [info script]]] .. .. template emq.tcl]
 
-emq::port_order {A B VGND VNB VPB VPWR X X_N}
-emq::cell_begin emq_xnx2b_1 23
+emq::cell_begin emq_xnx2b_1 23 [file join [file dirname [file normalize [info script]]] emq_xnx2b_1.cdl]
 
 proc t {k} {return [emq::track $k]}
 set strap [emq::beside_strap]
