@@ -201,25 +201,28 @@ proc emq::m1_strap {x} {
     m1 [expr {$x - $half}] $bottom [expr {$x + $half}] $top
 }
 
+# vertical li of the least width at x from y1 to y2
+proc emq::li_column {x y1 y2} {
+    set half [expr {[rule li.width] / 2.0}]
+    paint locali [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
 # li from the pad row up through the channel at x
 proc emq::finger {x} {
     variable y
-    set half [expr {[rule li.width] / 2.0}]
-    paint locali [expr {$x - $half}] $y(padli_bottom) [expr {$x + $half}] $y(channel_top)
+    li_column $x $y(padli_bottom) $y(channel_top)
 }
 
 # li from the channel up into the PMOS contact at x
 proc emq::drop {x} {
     variable y
-    set half [expr {[rule li.width] / 2.0}]
-    paint locali [expr {$x - $half}] $y(channel_bottom) [expr {$x + $half}] $y(pli_top)
+    li_column $x $y(channel_bottom) $y(pli_top)
 }
 
 # li from the NMOS contact at x up into the pad row
 proc emq::rise {x} {
     variable y
-    set half [expr {[rule li.width] / 2.0}]
-    paint locali [expr {$x - $half}] $y(nli_bottom) [expr {$x + $half}] $y(padli_top)
+    li_column $x $y(nli_bottom) $y(padli_top)
 }
 
 # li across the pad row from x1 to x2
@@ -370,8 +373,7 @@ proc emq::under {x1 x2} {
 # li from the NMOS contact at x up to the top of the channel
 proc emq::riser {x} {
     variable y
-    set half [expr {[rule li.width] / 2.0}]
-    paint locali [expr {$x - $half}] $y(nli_bottom) [expr {$x + $half}] $y(channel_top)
+    li_column $x $y(nli_bottom) $y(channel_top)
 }
 
 # A diffusion net that changes column between the rows: up from the NMOS contact at
@@ -406,8 +408,7 @@ proc emq::m1_path {points} {
 # li from the PMOS contact at x down through the channel into the pad row
 proc emq::drop_to_pad {x} {
     variable y
-    set half [expr {[rule li.width] / 2.0}]
-    paint locali [expr {$x - $half}] $y(padli_bottom) [expr {$x + $half}] $y(pli_top)
+    li_column $x $y(padli_bottom) $y(pli_top)
 }
 
 # met1 landing of two mcons on channel li at x

@@ -1,85 +1,113 @@
 # emq_xnx2b_1 layout: X = A ^ B from two transmission gates, X_N from an output inverter
 source [file join [file dirname [file normalize [info script]]] .. .. template emq.tcl]
 
-emq::cell_begin emq_xnx2b_1 23 [file join [file dirname [file normalize [info script]]] emq_xnx2b_1.cdl]
+emq::cell_begin emq_xnx2b_1 17 [file join [file dirname [file normalize [info script]]] emq_xnx2b_1.cdl]
+
+# The B and A inverters share their rail contacts. The transmission gates share both
+# gate lines, so B and B_N change sides between the rows: B_N crosses in the channel
+# and B in pad-level met1.
+emq::chain n {B_N (B) VGND (A) A_N}
+emq::chain n {B_N (A) X (A_N) B}
+emq::chain n {VGND (X) X_N}
+emq::chain p {B_N (B) VPWR (A) A_N}
+emq::chain p {B (A) X (A_N) B_N}
+emq::chain p {VPWR (X) X_N}
+emq::place -start 0.19 -space {n 2 0.10} -space {n 3 0.15}
+
+emq::draw_chains
 
 proc t {k} {return [emq::track $k]}
-set strap [emq::beside_strap]
-set bar [emq::beside_bar]
+set reach [expr {[emq::landing_half] - [emq::rule li.width] / 2.0}]
+set beside [emq::beside_strap]
+set step [expr {[emq::rule li.width] + [emq::rule li.space]}]
+set half_pad [expr {[emq::pair_half [emq::rule licon.size] [emq::rule licon.space]] + [emq::rule licon.poly_side]}]
+set landing [expr {[emq::landing_half] + [emq::rule m1.mcon_end]}]
+set landings [expr {2.0 * $landing + [emq::rule m1.space]}]
 
-# diffusion: A inverter, transmission gates with the B inverter, X inverter
-foreach type {n p} {
-    emq::strip $type [t 1] [t 3]
-    emq::strip $type [t 6] [t 21]
-    foreach k {1 3 6 11 15 19 21} {
-        emq::contact $type [t $k]
-    }
-    emq::tie $type [t 1]
-    emq::tie $type [t 19]
-}
-emq::contact p [t 17]
-emq::tie p [t 17]
-
-# gates
-emq::column [t 2]
-emq::column [t 16]
-emq::column [t 20]
-emq::transistor p [t 7]
-emq::transistor n [t 10]
-emq::transistor p [t 12]
-emq::transistor n [t 14]
-
-# straps on li: A_N, B, B_N and X_N
-foreach k {3 6 15 21} {
-    emq::strap [t $k]
-}
-
-# X: li from the NMOS contact into the pad row, met1 from there to the PMOS contact
-set n0_pad [emq::pad_at_gate [t 10] -1]
-set x_landing [expr {$n0_pad + [emq::landing_pitch]}]
-emq::split_strap [t 11] $x_landing
-
-# A: pin pad on the lane from the inverter gate to the TG0 PMOS gate, then the channel
-# over X to the TG1 NMOS gate
-set p0_pad [expr {[t 6] + $strap}]
-set n1_pad [expr {[t 15] - $strap}]
-emq::pin_pad 4
-emq::pad $p0_pad
-emq::lane [t 2] $p0_pad
-emq::pad $n1_pad
-emq::finger [t 7]
-emq::finger [t 14]
-emq::channel [t 7] [t 14]
-
-# A_N: pad-level met1 from the inverter strap to the TG0 NMOS gate pad, then a poly
-# lane under the X strap to the TG1 PMOS gate
-set an_landing [emq::landing_left_of [expr {[t 4] - [emq::rule li.width] / 2.0}]]
-emq::strap_to_pad [t 3] $an_landing $n0_pad
-emq::lane $n0_pad [t 12]
-
-# B: NMOS-level met1 from the B contact to a landing beside the B inverter gate
-set b_landing [t 17]
-set b_pad [expr {[t 15] + $strap}]
-emq::n_link [t 6] $b_landing
+# inverters: B_N strap, B pad, A pin pad over two tracks, A_N strap
+set bn_strap [expr {[emq::node_x n B_N 0] - $reach}]
+emq::strap $bn_strap
+set b_pad [expr {$bn_strap + $beside}]
 emq::pad $b_pad
-# the rise sits where the landing and the pad overlap
-emq::rise [expr {($b_landing + $b_pad) / 2.0}]
+emq::pin_pad 3
+set a_pad [expr {([t 3] + [t 4]) / 2.0}]
+set an_strap [expr {[t 4] + $step}]
+emq::strap $an_strap
 
-# X to the output inverter: pad-level met1
-set x_pad [expr {[t 21] - $strap}]
-emq::wire_to_pad $x_landing $x_pad
+# A: poly lane from the pin pad to the transmission gates' A line
+emq::lane $a_pad [emq::gate_x n A 1]
 
-# pins
+# left column of the gates: B_N below, B above
+set left [emq::node_x n B_N 1]
+set b_drop [expr {[emq::node_x p B] - $reach}]
+emq::drop_to_pad $b_drop
+set bn_rise [expr {$left + [emq::landing_half]}]
+set right [emq::node_x n B]
+set bn_drop [expr {[emq::node_x p B_N 1] - $reach}]
+emq::cross $bn_rise $bn_drop
+
+# B_N: NMOS-level met1 from the inverter to the left column
+emq::mcon_pair [emq::node_x n B_N 0] [emq::contact_y n]
+emq::mcon_pair $left [emq::contact_y n]
+emq::n_wire [emq::node_x n B_N 0] $left
+
+# B: channel-level met1 from the B pad to the left column, pad-level met1 on to the
+# NMOS contact of the right column
+emq::finger $b_pad
+emq::channel_landing $b_pad
+set b_channel [expr {$bn_rise - [emq::rule li.width] / 2.0 - [emq::rule li.space] - [emq::landing_half]}]
+emq::channel $b_drop $b_channel
+emq::channel_landing $b_channel
+emq::channel_wire $b_pad $b_channel
+set b_left [expr {$an_strap + [emq::rule li.width] / 2.0 + [emq::rule li.space] + [emq::landing_half]}]
+emq::pad_li $b_drop $b_left
+emq::pad_landing $b_left
+set b_rise [expr {$right - $reach}]
+emq::rise $b_rise
+set b_right [expr {$b_rise - $reach}]
+emq::pad_landing $b_right
+emq::pad_li $b_right $b_rise
+emq::pad_wire $b_left $b_right
+
+# the two B landings at the left column are one met1 shape
+emq::m1 [expr {$b_left - $landing}] [emq::pad_y] [expr {$b_channel + $landing}] [emq::channel_y]
+
+# X: NMOS and PMOS contacts each in met1 to the output inverter's pad
+set an_pad [expr {$b_right + $landings}]
+set x_pad [expr {$an_pad + [emq::pad_pitch]}]
+set xn_strap [expr {$x_pad + $beside}]
+emq::strap $xn_strap
+emq::pad $x_pad
+emq::pad_landing $x_pad
+set x_bar [expr {$x_pad + [emq::rule m1.width] / 2.0}]
+emq::mcon_pair [emq::node_x n X] [emq::contact_y n]
+emq::mcon_pair [emq::node_x p X] [emq::contact_y p]
+emq::m1_path [list [emq::node_x n X] [emq::contact_y n] $x_bar [emq::contact_y n] \
+    $x_bar [emq::contact_y p] [emq::node_x p X] [emq::contact_y p]]
+
+# A_N: poly lane from the gates' A_N line to a pad beyond the right column; PMOS-level
+# met1 from the inverter, then channel-level met1 to that pad
+emq::pad $an_pad
+emq::lane [emq::gate_x n A_N] $an_pad
+emq::finger $an_pad
+emq::channel_landing $an_pad
+set an_bar [expr {$b_channel + $landing + [emq::rule m1.space] + [emq::rule m1.width] / 2.0}]
+emq::mcon_pair [emq::node_x p A_N] [emq::contact_y p]
+emq::m1_path [list [emq::node_x p A_N] [emq::contact_y p] $an_bar [emq::contact_y p] \
+    $an_bar [emq::channel_y] $an_pad [emq::channel_y]]
+
+# pins, with a label on every li and met1 piece of a pin's net
 set pad_y [emq::pad_y]
-emq::pin A [t 4] $pad_y input
-emq::pin A [t 7] [emq::channel_y] input
-emq::pin B [t 6] [emq::m1_track 4] input
-emq::pin B $b_landing [emq::contact_y n] input
-emq::pin_m1 B [expr {([t 6] + $b_landing) / 2.0}] [emq::contact_y n] input
-emq::pin X [t 11] $pad_y output
-emq::pin X [t 11] [emq::contact_y p] output
+emq::pin A [t 3] $pad_y input
+emq::pin B [emq::track 1] $pad_y input
+emq::pin B $b_left $pad_y input
+emq::pin B $b_right $pad_y input
+emq::pin_m1 B $b_pad [emq::channel_y] input
+emq::pin_m1 B [expr {($b_left + $b_right) / 2.0}] $pad_y input
+emq::pin X [emq::node_x n X] [emq::contact_y n] output
+emq::pin X [emq::node_x p X] [emq::contact_y p] output
 emq::pin X $x_pad $pad_y output
-emq::pin_m1 X $x_landing $pad_y output
-emq::pin X_N [t 21] [emq::m1_track 1] output
+emq::pin_m1 X $x_bar [emq::channel_y] output
+emq::pin X_N $xn_strap [emq::m1_track 3] output
 
 emq::cell_end emq_xnx2b_1
