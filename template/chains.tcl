@@ -63,7 +63,13 @@ proc emq::schematic_read {path name} {
         } else {
             error "schematic: $path: device $device has the model '$model', neither nfet nor pfet"
         }
-        lappend devices [list $device $type $drain $gate $source]
+        set size [dict create model $model w "" l "" m 1]
+        foreach word [lrange $words 6 end] {
+            if {[regexp {^(w|l|m)=(.+)$} [string tolower $word] -> key value]} {
+                dict set size $key $value
+            }
+        }
+        lappend devices [list $device $type $drain $gate $source $size]
         foreach net [list $drain $gate $source] {
             if {$net ni $nets} {
                 lappend nets $net
@@ -145,7 +151,7 @@ proc emq::chain_pitches {} {
     dict set pitch contacted [expr {2.0 * $contact_gate}]
     dict set pitch stacked [expr {$frame(gate_length) + [rule poly.space]}]
     dict set pitch break [expr {2.0 * ($contact_gate + $end) + [rule diff.space]}]
-    dict set pitch edge [expr {[rule diff.space] / 2.0}]
+    dict set pitch edge [diff_edge]
     return $pitch
 }
 
@@ -165,6 +171,24 @@ proc emq::chains_check {} {
                 if {$net ni $schematic(nets)} {
                     error "chain $row$count: net '$net' is not in the schematic of $schematic(name)"
                 }
+            }
+        }
+    }
+
+    # the template draws one finger of each kind at one size
+    variable frame
+    set kinds [dict create n [list sky130_fd_pr__nfet_01v8 $frame(nmos_width)] \
+        p [list sky130_fd_pr__pfet_01v8_hvt $frame(pmos_width)]]
+    foreach device $schematic(devices) {
+        lassign $device name type drain gate source size
+        lassign [dict get $kinds $type] model width
+        if {[dict get $size model] ne $model} {
+            error "chains: schematic device $name is a [dict get $size model]; the template draws $model"
+        }
+        foreach {key want} [list w $width l $frame(gate_length) m 1] {
+            set value [dict get $size $key]
+            if {![string is double -strict $value] || abs($value - $want) > 1e-6} {
+                error "chains: schematic device $name has $key=$value; the template draws $key=$want"
             }
         }
     }
@@ -263,6 +287,8 @@ proc emq::align {nets_n nets_p} {
 #   -space {R K D}  gate K of row R (from 0) at least D further right than the rules put it
 #   -at {R K X}     gate K of row R exactly at X; the check below stops on any rule broken
 #   -apart {R K}    gate K of row R shares no poly line with the other row
+#   -joined {R K}   gate K of row R needs no pad: the source joins its line to another
+#                   line of its net, under the NMOS row or along the pad row
 proc emq::place {args} {
     variable chains
     variable placed
@@ -272,12 +298,14 @@ proc emq::place {args} {
     set spaces {}
     set fixed {}
     set apart {}
+    set joined {}
     foreach {option value} $args {
         switch -- $option {
             -start {set start $value}
             -space {lappend spaces $value}
             -at {lappend fixed $value}
             -apart {lappend apart $value}
+            -joined {lappend joined $value}
             default {error "place: unknown option '$option'"}
         }
     }
@@ -331,6 +359,12 @@ proc emq::place {args} {
         lassign $item row k
         gate_entry gates $row $k -apart
         lset nets_of($row) $k "$row.$k.apart"
+    }
+    foreach item $joined {
+        lassign $item row k
+        set gate [gate_entry gates $row $k -joined]
+        dict set gate joined 1
+        lset gates($row) $k $gate
     }
 
     # shared lines
@@ -396,6 +430,9 @@ proc emq::place {args} {
                     set moved 1
                 }
             }
+        }
+        if {[llength [lsort -unique -real $at]] > 1} {
+            error "place: -at gives one shared line two positions, [join $at { and }]"
         }
         if {[llength $at] > 0} {
             set x [lindex $at 0]
@@ -558,7 +595,7 @@ proc emq::place_check {width} {
         if {$width > 0} {
             set edge [dict get $pitch edge]
             if {[lindex $strips 0 0] < $edge - $eps} {
-                lappend problems [format "%s diffusion starts at %.3f, less than half of diff/tap.3 (%.3f) from the cell edge" \
+                lappend problems [format "%s diffusion starts at %.3f, nearer the cell edge than %.3f (diff/tap.3 against a kit neighbour)" \
                     $row [lindex $strips 0 0] $edge]
             }
             if {[lindex $strips end 1] > $width - $edge + $eps} {
@@ -584,9 +621,80 @@ proc emq::place_check {width} {
         }
     }
 
+    # every line needs room in the pad row for a pad of its own net
+    set line_net {}
+    set line_joined {}
+    foreach row {n p} {
+        foreach gate [dict get $placed(gates) $row] {
+            set line [dict get $gate line]
+            dict set line_net $line [dict get $gate net]
+            if {[dict exists $gate joined]} {
+                dict set line_joined $line 1
+            }
+        }
+    }
+    dict for {line net} $line_net {
+        if {[dict exists $line_joined $line]
+                && [llength [lsearch -all -exact [dict values $line_net] $net]] < 2} {
+            lappend problems "the $net line is marked joined, but no other line carries $net"
+        }
+    }
+    set half_pad [expr {$half_pair + [rule licon.poly_side]}]
+    set clear [expr {$half_pad + [rule poly.space] + $half_gate}]
+    set reach [expr {$half_pad - $half_gate}]
+    dict for {line x} $lines {
+        if {[dict exists $line_joined $line]} {
+            continue
+        }
+        set net [dict get $line_net $line]
+        set blocked {}
+        dict for {other other_x} $lines {
+            if {[dict get $line_net $other] ne $net} {
+                lappend blocked [list [expr {$other_x - $clear}] [expr {$other_x + $clear}]]
+            }
+        }
+        set edge [expr {[rule poly.space] / 2.0 + $half_pad}]
+        set low [expr {$x - $reach}]
+        set high [expr {$x + $reach}]
+        if {$low < $edge} {set low $edge}
+        if {$width > 0 && $high > $width - $edge} {set high [expr {$width - $edge}]}
+        if {![window_free $low $high $blocked]} {
+            lappend problems [format "the %s line at %.3f has no room for a pad between the lines beside it" \
+                $net $x]
+        }
+    }
+
     if {[llength $problems] > 0} {
         error "place: [join $problems {; }]"
     }
+}
+
+# true when some point of [low, high] lies outside every open interval of blocked
+proc emq::window_free {low high blocked} {
+    if {$low > $high + 1e-9} {
+        return 0
+    }
+    set points [list $low $high]
+    foreach interval $blocked {
+        lappend points {*}$interval
+    }
+    foreach point $points {
+        if {$point < $low - 1e-9 || $point > $high + 1e-9} {
+            continue
+        }
+        set free 1
+        foreach interval $blocked {
+            lassign $interval from to
+            if {$point > $from + 1e-9 && $point < $to - 1e-9} {
+                set free 0
+                break
+            }
+        }
+        if {$free} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # x of the k-th contacted node on net in a row

@@ -101,8 +101,13 @@ proc emq::tie {type x} {
 # two-cut poly pad centred at x, with its li
 proc emq::pad {x} {
     variable y
+    variable width
     set outer [pair_half [rule licon.size] [rule licon.space]]
     set poly_half [expr {$outer + [rule licon.poly_side]}]
+    set edge [expr {[rule poly.space] / 2.0}]
+    if {$x - $poly_half < $edge - 1e-6 || ($width > 0 && $x + $poly_half > $width - $edge + 1e-6)} {
+        error [format "pad: the pad at %.3f would come within %.3f um (half of poly.2) of a cell edge" $x $edge]
+    }
     paint poly [expr {$x - $poly_half}] $y(padpoly_bottom) [expr {$x + $poly_half}] $y(padpoly_top)
     set half [landing_half]
     paint locali [expr {$x - $half}] $y(padli_bottom) [expr {$x + $half}] $y(padli_top)
@@ -172,13 +177,13 @@ proc emq::mcon_stack {x y0} {
     paint mcon $x1 [expr {$y0 + $inner}] $x2 [expr {$y0 + $outer}]
 }
 
-# y of the cut row that a contact of this type uses, for mcon landings
+# y of the mcons on a contact of this type, and of met1 at that contact level
 proc emq::contact_y {type} {
     variable y
     if {$type eq "n"} {
-        return [expr {($y(ncut_bottom) + $y(ncut_top)) / 2.0}]
+        return $y(nm1)
     }
-    return [expr {($y(pcut_bottom) + $y(pcut_top)) / 2.0}]
+    return $y(pm1)
 }
 
 proc emq::channel_y {} {
@@ -367,6 +372,28 @@ proc emq::under {x1 x2} {
     }
     set half [expr {$frame(gate_length) / 2.0}]
     lassign [span [list $x1 $x2]] left right
+    variable placed
+    if {[info exists placed(gates)]} {
+        set nets {}
+        foreach gate [dict get $placed(gates) n] {
+            set x [dict get $gate x]
+            if {abs($x - $left) < 1e-6 || abs($x - $right) < 1e-6} {
+                lappend nets [dict get $gate net]
+            }
+        }
+        set nets [lsort -unique $nets]
+        if {[llength $nets] != 1} {
+            error [format "under: %.3f and %.3f are not two NMOS gates of one net (found %s)" \
+                $left $right [expr {[llength $nets] ? [join $nets {, }] : "none"}]]
+        }
+        foreach gate [dict get $placed(gates) n] {
+            set x [dict get $gate x]
+            if {$x > $left + 1e-6 && $x < $right - 1e-6 && [dict get $gate net] ni $nets} {
+                error [format "under: the %s gate at %.3f stands between %.3f and %.3f" \
+                    [dict get $gate net] $x $left $right]
+            }
+        }
+    }
     paint poly [expr {$left - $half}] $y(under_bottom) [expr {$right + $half}] $y(under_top)
 }
 

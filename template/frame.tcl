@@ -26,6 +26,8 @@ namespace eval emq {
         gate_length   0.15
         tap_distance  14.0
         tap_width     0.46
+        kit_diff_edge 0.135
+        npc_grow      0.10
     }
     variable y
     array set y {}
@@ -70,6 +72,13 @@ proc emq::check_width {sites} {
     if {$sites > $limit} {
         error "a cell of $sites sites is wider than the $limit sites between two taps of a row"
     }
+}
+
+# Diffusion keeps this far from the cell edge. Kit cells keep theirs 0.135 um from the
+# edge, so ours keep diff/tap.3 at its adopted value against a kit neighbour.
+proc emq::diff_edge {} {
+    variable frame
+    return [expr {[rule diff.space] - $frame(kit_diff_edge)}]
 }
 
 # x of li track k, fixed to the cell origin
@@ -126,6 +135,19 @@ proc emq::frame_derive {} {
     set y(vgnd_m1_top) [expr {$frame(rail_m1) / 2.0}]
     set y(vpwr_m1_bottom) [expr {$frame(height) - $frame(rail_m1) / 2.0}]
 
+    # mcons on the contacts sit on the cut row, or nearer the middle where a met1
+    # landing on the cut row would come within met1.2 of a rail
+    set rise_m1 [expr {[rule mcon.size] / 2.0 + [rule m1.mcon_side]}]
+    set y(nm1) [lindex [span [list [expr {($y(ncut_bottom) + $y(ncut_top)) / 2.0}] \
+        [expr {$y(vgnd_m1_top) + [rule m1.space] + $rise_m1}]]] 1]
+    set y(pm1) [lindex [span [list [expr {($y(pcut_bottom) + $y(pcut_top)) / 2.0}] \
+        [expr {$y(vpwr_m1_bottom) - [rule m1.space] - $rise_m1}]]] 0]
+
+    # NPC band across the cell, as the kit draws it, so that pads near an edge keep
+    # npc.2 against any neighbour
+    set y(npc_bottom) [expr {$y(pc_bottom) - $frame(npc_grow)}]
+    set y(npc_top) [expr {$y(pc_top) + $frame(npc_grow)}]
+
     # budget checks
     set eps 1e-6
     set checks [list \
@@ -138,6 +160,11 @@ proc emq::frame_derive {} {
         "n-diffusion to nwell" [expr {$frame(nwell_bottom) - $y(ndiff_top)}] [rule nwell.ndiff_space] \
         "VGND li to NMOS contact li" [expr {$y(nli_bottom) - $y(vgnd_li_top)}] [rule li.space] \
         "PMOS contact li to VPWR li" [expr {$y(vpwr_li_bottom) - $y(pli_top)}] [rule li.space] \
+        "NMOS contact met1 to VGND met1" [expr {$y(nm1) - $rise_m1 - $y(vgnd_m1_top)}] [rule m1.space] \
+        "PMOS contact met1 to VPWR met1" [expr {$y(vpwr_m1_bottom) - $y(pm1) - $rise_m1}] [rule m1.space] \
+        "NMOS contact mcon inside its li" [expr {$y(nli_top) - $y(nm1) - [rule mcon.size] / 2.0}] 0.0 \
+        "PMOS contact mcon inside its li" [expr {$y(pm1) - [rule mcon.size] / 2.0 - $y(pli_bottom)}] 0.0 \
+        "diffusion to the cell edge, against itself" [expr {2.0 * [diff_edge]}] [rule diff.space] \
     ]
     foreach {what have need} $checks {
         if {$have < $need - $eps} {
@@ -191,6 +218,7 @@ proc emq::frame_draw {sites} {
     magic::property MASKHINTS_NSDM [list 0 [iu $frame(nsdm_bottom)] [iu $width] [iu $frame(nsdm_top)]]
     magic::property MASKHINTS_PSDM [list 0 [iu $frame(psdm_bottom)] [iu $width] [iu $frame(psdm_top)]]
     magic::property MASKHINTS_HVTP [list 0 [iu $frame(hvtp_bottom)] [iu $width] [iu $frame(hvtp_top)]]
+    magic::property MASKHINTS_NPC [list 0 [iu $y(npc_bottom)] [iu $width] [iu $y(npc_top)]]
     magic::property LEFclass CORE
     magic::property LEFsite $frame(site_name)
     magic::property LEFsymmetry "X Y"

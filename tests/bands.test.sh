@@ -47,6 +47,8 @@ expect_alone frame_nsdm_high emq_case_nsdm_high "nsdm: y -190..1020" \
     "the case with its nsdm band 0.005 um above the kit's"
 expect_alone frame_pad_high emq_case_pad_high "poly licon to psdm is 105 nm" \
     "the case with its pad cuts 0.105 um below psdm"
+expect_alone frame_npc_short emq_case_npc_short "npc: x 0..2295 nm on a 2300 nm cell" \
+    "the case with its NPC band 0.005 um short of the right edge"
 
 # missing and garbled files fail
 if compare "$work/none.gds" emq_case_inv > "$work/missing.out"; then

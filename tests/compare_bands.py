@@ -87,6 +87,21 @@ def main(argv):
         else:
             print(f"PASS bands: {name} spans y {mine.bottom}..{mine.top} nm as in {argv[4]}")
 
+    # NPC: the kit draws it across the whole cell in its pad row, so a pad near an edge
+    # keeps npc.2 against any neighbour; ours sits 30 nm lower, with our pad row
+    mine = band(ours, our_cell, 95, 20)
+    theirs = band(kit, kit_cell, 95, 20)
+    if mine is None or theirs is None or our_width is None or kit_width is None:
+        print(f"FAIL bands: npc is missing from {argv[2] if mine is None else argv[4]}")
+        failed += 1
+    elif (mine.left, mine.right) != (0, our_width) or (theirs.left, theirs.right) != (0, kit_width):
+        print(f"FAIL bands: npc: x {mine.left}..{mine.right} nm on a {our_width} nm cell, "
+              f"the kit's {theirs.left}..{theirs.right} nm on a {kit_width} nm cell")
+        failed += 1
+    else:
+        print(f"PASS bands: npc spans the cell at y {mine.bottom}..{mine.top} nm, "
+              f"{argv[4]} at y {theirs.bottom}..{theirs.top} nm")
+
     # licon.9: the kit keeps its pad cuts exactly at the rule, ours keep the margin
     mine = poly_contact_to_psdm(ours, our_cell)
     theirs = poly_contact_to_psdm(kit, kit_cell)

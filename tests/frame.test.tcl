@@ -18,6 +18,10 @@ expect_near "frame: gate pad li bottom" $emq::y(padli_bottom) 0.965
 expect_near "frame: channel bottom" $emq::y(channel_bottom) 1.495
 expect_near "frame: li track 3" [emq::track 3] 1.61
 expect_near "frame: met1 track 1" [emq::m1_track 1] 0.51
+expect_near "frame: PMOS contact met1 0.17 + 0.145 below the VPWR rail at 2.48" $emq::y(pm1) 2.165
+expect_near "frame: NMOS contact met1 on the cut row" $emq::y(nm1) 0.58
+expect_near "frame: diffusion 0.30 - 0.135 from the cell edge" [emq::diff_edge] 0.165
+expect_near "frame: NPC band 0.10 around the pad cuts" [expr {$emq::y(npc_top) - $emq::y(npc_bottom)}] 0.37
 
 # placement offsets against hand sums of the adopted rules
 expect_near "devices: pad beside a li strap, 0.085 + 0.20 + 0.28" [emq::beside_strap] 0.565
@@ -39,10 +43,11 @@ expect_error "frame: li spacing of 0.225 breaks the contact column" {derive_with
 expect_ok "frame: poly contact to p-diffusion of 0.30 still fits" {derive_with licon.pdiff_space 0.300}
 expect_error "frame: poly contact to p-diffusion of 0.301 breaks the budget" {derive_with licon.pdiff_space 0.301} \
     "frame: poly contact to p-diffusion is 0.300 um, the rule table needs 0.301"
-expect_ok "frame: poly contact 0.27 below psdm still leaves the VGND li gap" {derive_with licon.psdm_space 0.270}
-expect_error "frame: poly contact 0.275 below psdm pushes the NMOS contact li onto VGND" \
-    {derive_with licon.psdm_space 0.275} \
-    "frame: VGND li to NMOS contact li is 0.195 um, the rule table needs 0.200"
+expect_ok "frame: poly contact 0.245 below psdm still keeps the NMOS mcons on their li" \
+    {derive_with licon.psdm_space 0.245}
+expect_error "frame: poly contact 0.25 below psdm pushes the NMOS mcons off their li" \
+    {derive_with licon.psdm_space 0.250} \
+    "frame: NMOS contact mcon inside its li is -0.005 um, the rule table needs 0.000"
 expect_error "frame: a missing rule row stops the derivation" {
     unset emq::rules(li.space)
     emq::frame_derive

@@ -11,7 +11,7 @@ emq::chain n {X_N (X) VGND (A) A_N}
 emq::chain n {VGND (A) N1 (B) X (A_N) B}
 emq::chain p {X_N (X) VPWR (A) A_N}
 emq::chain p {B (A) X (B) A}
-emq::place -start 0.155
+emq::place
 emq::draw_chains
 
 proc t {k} {return [emq::track $k]}
@@ -31,9 +31,11 @@ emq::pad $a_pad
 set an_strap [expr {$a_pad + $beside}]
 emq::strap $an_strap
 
-# A: poly lane from the inverter's pad to the core's A line, under the A_N strap
+# A: poly lane from the inverter's pad to the core's A line, under the A_N strap, and a
+# finger on track 3 for the pin's access points
 set a_line [emq::gate_x n A 1]
 emq::lane $a_pad $a_line
+emq::finger [t 3]
 
 # B: PMOS contact down into the pad row, pad-row li to the B line's pad
 set b_drop [expr {[emq::node_x p B] + $reach}]
