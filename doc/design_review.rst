@@ -203,3 +203,97 @@ files and Magic, KLayout and tclsh in a scratch folder.
      - minor
      - ``make qa`` checks the committed ``cells/NAME/NAME.lef``.
      - Not yet run: comes with the QA kit.
+
+Review of the device chains
+---------------------------
+
+The chain placer, the routing procedures that came with it and the three cells redrawn
+with it went to one reviewer with the requirements and the changed plan (this repository's
+row template document). The reviewer built the cases below with the template in a scratch
+folder, ran Magic's DRC and extraction and the kit's KLayout deck, and scanned the seams
+of each cell against itself, its mirror and the kit's 427 hd cells. No ngspice, netgen or
+sign-off run was part of the review. Cases that held: every signal pin of the three cells
+keeps two access points, the seams show no error at the kit's minimum, rows abutted above
+and below pass the kit's deck, and the poly under the NMOS row keeps 0.255 um from the
+kit's poly across a row edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 21
+     - A clocked inverter, ``n {VGND (A) n1 (EN) Y}`` and ``p {VPWR (A) p1 (EN_N) Y}``, is
+       placed with the EN line 0.39 um from the A and EN_N lines. No pad fits, and a pad
+       drawn anyway joins EN to EN_N, which only LVS sees.
+     - serious
+     - ``place_check`` requires room for a pad on every poly line: a position where a
+       pad covers the line and keeps poly.2 from every line of another net. A line that
+       the source joins to another line of its net is named with ``-joined``.
+     - ``tests/chains.test.tcl``: EN fails with its PMOS neighbour moved 0.935 um and
+       passes at 0.94 um; a joined line with no other line of its net fails.
+   * - 22
+     - ``emq::under`` drew poly under the NMOS row across an S_N gate, joining S and S_N
+       with no error.
+     - minor
+     - ``under`` refuses ends that are not two NMOS gates of one net, and any NMOS gate
+       of another net between them.
+     - ``tests/chains.test.tcl``: across the C gate, across the S_N gate of emq_mux2_1,
+       and two gates of different nets fail; the two S gates of emq_mux2_1 pass.
+   * - 23
+     - A pin pad on li tracks 0 and 1 leaves NPC 0.09 um from the cell edge. Abutted to
+       its mirror or to the kit's inv_1, the kit's deck reports npc.2.
+     - serious
+     - The frame draws NPC across the whole cell in the pad row (MASKHINTS_NPC, 0.10 um
+       around the pad cuts), as the kit draws it, and ``emq::pad`` refuses a pad within
+       half of poly.2 of a cell edge.
+     - ``tests/bands.test.sh``: NPC spans the template inverter, and a band 0.005 um
+       short fails alone. The reviewer's case with its pad 0.12 um from the edge, rebuilt
+       with the fixed template: no error against its mirror and inv_1 in the kit's deck.
+       Sign-off abutment on every cell.
+   * - 24
+     - Diffusion 0.15 um from the cell edge meets kit diffusion, 0.135 um from its edge,
+       at 0.285 um, under the adopted diff/tap.3 of 0.30. Beside the kit's tap cell the
+       implant enclosure is 0.150 um, under the adopted 0.155.
+     - minor
+     - Diffusion keeps 0.165 um from the edge (diff/tap.3 less the kit's 0.135).
+     - ``tests/chains.test.tcl`` (first contact 0.505 um from the edge) and
+       ``tests/frame.test.tcl``; the reviewer's seam scan on the rebuilt cells shows no
+       diffusion or implant spacing under the adopted values.
+   * - 25
+     - The met1 landings on PMOS contacts end 0.155 um from the VPWR rail, under the
+       adopted met1.2 of 0.17, in all three cells.
+     - minor
+     - The mcons on a contact move towards the middle where the cut row is too close to
+       the rail: PMOS contact met1 at y = 2.165. ``frame_derive`` budgets both rails.
+     - ``tests/frame.test.tcl``; the reviewer's margin scan finds no met1 spacing under the
+       adopted value in the rebuilt cells.
+   * - 26
+     - A schematic with an NMOS 0.84 um wide, 0.25 um long, an lvt model or m=2 was
+       accepted and drawn at the template's one size.
+     - minor
+     - ``chains_check`` compares each device's model, W, L and m with what the template
+       draws.
+     - ``tests/chains.test.tcl``: each of the four is refused with the device named.
+   * - 27
+     - ``-at`` on both halves of a shared line kept the first value and dropped the other.
+     - minor
+     - ``emq::place`` stops when one line gets two positions.
+     - ``tests/chains.test.tcl``, in both orders.
+   * - 28
+     - A pin pad beside another net's channel-level landing keeps one access point where
+       the plan's rule counted two: the via ends 0.13 um below the landing.
+     - minor
+     - The rule now counts met1 at pad and channel level within 0.14 um of the via. The
+       lasting check is the QA pin-access check.
+     - ``req:qa:pin_access``. A one-off KLayout count on the three cells of this commit
+       finds two access points or more on every signal pin.
+
+The reviewer also found kit li 0.18 um from our VPWR rail li across the edge of
+sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 and five other lpflow cells, under
+the adopted li.3 of 0.20 and above the kit's 0.17. Our rail li is drawn as the kit's own
+cells draw theirs, so it is left as it is.

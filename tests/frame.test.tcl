@@ -54,6 +54,17 @@ expect_error "frame: a missing rule row stops the derivation" {
 } "rule table has no row 'li.space'"
 emq::rules_load
 
+# the mcons on a contact take the cut row unless a rail is nearer than met1.2 allows,
+# on either row and either way round
+derive_with m1.space 0.140
+expect_near "frame: NMOS contact met1 on the cut row when the rail is far" $emq::y(nm1) 0.58
+expect_near "frame: PMOS contact met1 on the cut row when the rail is far" $emq::y(pm1) 2.18
+derive_with m1.space 0.200
+expect_near "frame: NMOS contact met1 moved up when the VGND rail is near" $emq::y(nm1) 0.585
+expect_near "frame: PMOS contact met1 moved down when the VPWR rail is near" $emq::y(pm1) 2.135
+emq::rules_load
+emq::frame_derive
+
 # least and greatest
 expect_value "span: ascending" [emq::span {1 2}] {1 2}
 expect_value "span: descending" [emq::span {2 1}] {1 2}

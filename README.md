@@ -5,16 +5,17 @@ multiplier, built from the 4:2 compressor modules of the paper titled Structured
 for Designing 4:2 Compressor, and a library QA kit in Tcl that runs inside Magic in batch
 mode. The cells share the sky130_fd_sc_hd row (2.72 um on the 0.46 um unithd site), so
 they abut the kit's cells and use its tap cell. Every layout is painted by Magic Tcl from
-a source in `cells/NAME/NAME.tcl`, to a relaxed rule table with two cuts on every
-connection, because the library is meant for yield.
+a source in `cells/NAME/NAME.tcl`, which gives its transistors as diffusion chains that
+the template places from a relaxed rule table, with two cuts on every connection,
+because the library is meant for yield.
 
 ## Cells
 
 | cell | function | devices | sites | area (um2) |
 |---|---|---|---|---|
-| emq_xnx2_1 | X = A ^ B, X_N = !(A ^ B), Fig. 3(c) | 9 | 21 | 26.275 |
-| emq_xnx2b_1 | as emq_xnx2_1, Fig. 3(b) | 10 | 23 | 28.778 |
-| emq_mux2_1 | Y = !(S ? A1 : A0), Fig. 6 with an output inverter | 8 | 22 | 27.526 |
+| emq_xnx2_1 | X = A ^ B, X_N = !(A ^ B), Fig. 3(c) | 9 | 15 | 18.768 |
+| emq_xnx2b_1 | as emq_xnx2_1, Fig. 3(b) | 10 | 17 | 21.270 |
+| emq_mux2_1 | Y = !(S ? A1 : A0), Fig. 6 with an output inverter | 8 | 14 | 17.517 |
 
 Areas are sign-off's CELL.area_um2 from `signoff run signoff/emq.toml`. The rest of the
 library, the QA kit, the characteriser, the block and the study are listed, one row each,
@@ -47,7 +48,7 @@ none has a stand-in.
 
 | folder | contents |
 |---|---|
-| template/ | rule table, frame, device and routing procedures, pins, cell build |
+| template/ | rule table, frame, device chains and their placer, routing procedures, pins, cell build |
 | cells/NAME/ | layout source, CDL schematic, functional Verilog, committed LEF |
 | signoff/ | emq.toml, the locked emq.limits.toml, and pending |
 | tests/ | unit tests (`make test`), cases/ (test inputs we write), faults/ (planted patches) |
