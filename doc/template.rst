@@ -181,8 +181,9 @@ Cells
 The areas are sign-off's CELL.area_um2 from ``signoff run signoff/emq.toml``: before, at
 the commit that added the cells, and now, at the commit of this table. Chains alone are
 the placed diffusion with no routing, at the least start. The kit area is the LEF size of
-sky130_fd_sc_hd__mux2i_1 for the multiplexer and sky130_fd_sc_hd__xnor2_1 for the
-two XOR cells.
+sky130_fd_sc_hd__mux2i_1, which has our multiplexer's inverting function, and
+sky130_fd_sc_hd__xnor2_1 for the two XOR cells. The kit's non-inverting
+sky130_fd_sc_hd__mux2_1 takes 9 sites, 11.26 um2.
 
 ===========  ============  ===========  ============  =========  ==============  ========
 cell         sites before  area before  chains alone  sites now  area now (um2)  kit area
