@@ -322,7 +322,6 @@ proc emq::place {args} {
         set chain_index 0
         foreach chain $chains($row) {
             lassign $chain nodes nets
-            set last [expr {[llength $nodes] - 1}]
             for {set k 0} {$k < [llength $nets]} {incr k} {
                 if {$k > 0} {
                     set inner [lindex $nodes $k]
@@ -639,7 +638,7 @@ proc emq::place_check {width} {
             lappend problems "the $net line is marked joined, but no other line carries $net"
         }
     }
-    set half_pad [expr {$half_pair + [rule licon.poly_side]}]
+    set half_pad [pad_half]
     set clear [expr {$half_pad + [rule poly.space] + $half_gate}]
     set reach [expr {$half_pad - $half_gate}]
     dict for {line x} $lines {

@@ -8,19 +8,8 @@ proc emq::pair_half {cut space} {
     return [expr {$cut + $space / 2.0}]
 }
 
-# diffusion strip of one device row, from the contact at xfirst to the one at xlast
-proc emq::strip {type xfirst xlast} {
-    variable y
-    set half [expr {[pair_half [rule licon.size] [rule licon.space]] + [rule licon.diff_side]}]
-    if {$type eq "n"} {
-        paint ndiff [expr {$xfirst - $half}] $y(ndiff_bottom) [expr {$xlast + $half}] $y(ndiff_top)
-    } else {
-        paint pdiff [expr {$xfirst - $half}] $y(pdiff_bottom) [expr {$xlast + $half}] $y(pdiff_top)
-    }
-}
-
-# one transistor at x; its poly runs into the pad row unless reach is "none"
-proc emq::transistor {type x {reach pad}} {
+# one transistor at x; its poly runs into the pad row
+proc emq::transistor {type x} {
     variable frame
     variable y
     set half [expr {$frame(gate_length) / 2.0}]
@@ -30,19 +19,11 @@ proc emq::transistor {type x {reach pad}} {
     if {$type eq "n"} {
         paint scnfet $x1 $y(ndiff_bottom) $x2 $y(ndiff_top)
         paint poly $x1 [expr {$y(ndiff_bottom) - $endcap}] $x2 $y(ndiff_bottom)
-        if {$reach eq "none"} {
-            paint poly $x1 $y(ndiff_top) $x2 [expr {$y(ndiff_top) + $endcap}]
-        } else {
-            paint poly $x1 $y(ndiff_top) $x2 $y(padpoly_top)
-        }
+        paint poly $x1 $y(ndiff_top) $x2 $y(padpoly_top)
     } else {
         paint scpfethvt $x1 $y(pdiff_bottom) $x2 $y(pdiff_top)
         paint poly $x1 $y(pdiff_top) $x2 [expr {$y(pdiff_top) + $endcap}]
-        if {$reach eq "none"} {
-            paint poly $x1 [expr {$y(pdiff_bottom) - $endcap}] $x2 $y(pdiff_bottom)
-        } else {
-            paint poly $x1 $y(padpoly_bottom) $x2 $y(pdiff_bottom)
-        }
+        paint poly $x1 $y(padpoly_bottom) $x2 $y(pdiff_bottom)
     }
 }
 
@@ -98,12 +79,16 @@ proc emq::tie {type x} {
     }
 }
 
+# half width of the poly of a two-cut gate pad
+proc emq::pad_half {} {
+    return [expr {[pair_half [rule licon.size] [rule licon.space]] + [rule licon.poly_side]}]
+}
+
 # two-cut poly pad centred at x, with its li
 proc emq::pad {x} {
     variable y
     variable width
-    set outer [pair_half [rule licon.size] [rule licon.space]]
-    set poly_half [expr {$outer + [rule licon.poly_side]}]
+    set poly_half [pad_half]
     set edge [expr {[rule poly.space] / 2.0}]
     if {$x - $poly_half < $edge - 1e-6 || ($width > 0 && $x + $poly_half > $width - $edge + 1e-6)} {
         error [format "pad: the pad at %.3f would come within %.3f um (half of poly.2) of a cell edge" $x $edge]
@@ -149,32 +134,23 @@ proc emq::channel {x1 x2} {
     paint locali $x1 $y(channel_bottom) $x2 $y(channel_top)
 }
 
+# half length of the met1 landing of two mcons side by side
+proc emq::landing_m1_half {} {
+    return [expr {[pair_half [rule mcon.size] [rule mcon.space]] + [rule m1.mcon_end]}]
+}
+
 # two mcons side by side centred at (x, y0), with their met1 landing
 proc emq::mcon_pair {x y0} {
     set cut [rule mcon.size]
     set inner [expr {[rule mcon.space] / 2.0}]
     set outer [expr {$inner + $cut}]
-    set half_m1 [expr {$outer + [rule m1.mcon_end]}]
+    set half_m1 [landing_m1_half]
     set rise_m1 [expr {$cut / 2.0 + [rule m1.mcon_side]}]
     paint metal1 [expr {$x - $half_m1}] [expr {$y0 - $rise_m1}] [expr {$x + $half_m1}] [expr {$y0 + $rise_m1}]
     set y1 [expr {$y0 - $cut / 2.0}]
     set y2 [expr {$y0 + $cut / 2.0}]
     paint mcon [expr {$x - $outer}] $y1 [expr {$x - $inner}] $y2
     paint mcon [expr {$x + $inner}] $y1 [expr {$x + $outer}] $y2
-}
-
-# two mcons stacked centred at (x, y0), with their met1 landing
-proc emq::mcon_stack {x y0} {
-    set cut [rule mcon.size]
-    set inner [expr {[rule mcon.space] / 2.0}]
-    set outer [expr {$inner + $cut}]
-    set half_m1 [expr {$cut / 2.0 + [rule m1.mcon_side]}]
-    set rise_m1 [expr {$outer + [rule m1.mcon_end]}]
-    paint metal1 [expr {$x - $half_m1}] [expr {$y0 - $rise_m1}] [expr {$x + $half_m1}] [expr {$y0 + $rise_m1}]
-    set x1 [expr {$x - $cut / 2.0}]
-    set x2 [expr {$x + $cut / 2.0}]
-    paint mcon $x1 [expr {$y0 - $outer}] $x2 [expr {$y0 - $inner}]
-    paint mcon $x1 [expr {$y0 + $inner}] $x2 [expr {$y0 + $outer}]
 }
 
 # y of the mcons on a contact of this type, and of met1 at that contact level
@@ -194,16 +170,6 @@ proc emq::channel_y {} {
 proc emq::pad_y {} {
     variable y
     return [expr {($y(pc_bottom) + $y(pc_top)) / 2.0}]
-}
-
-# met1 strap joining the NMOS and PMOS contacts at x
-proc emq::m1_strap {x} {
-    set bottom [contact_y n]
-    set top [contact_y p]
-    mcon_pair $x $bottom
-    mcon_pair $x $top
-    set half [expr {[rule m1.width] / 2.0}]
-    m1 [expr {$x - $half}] $bottom [expr {$x + $half}] $top
 }
 
 # vertical li of the least width at x from y1 to y2
@@ -236,11 +202,15 @@ proc emq::pad_li {x1 x2} {
     paint locali $x1 $y(padli_bottom) $x2 $y(padli_top)
 }
 
+# horizontal met1 of the least width at y0 from x1 to x2
+proc emq::m1_wire {y0 x1 x2} {
+    set half [expr {[rule m1.width] / 2.0}]
+    m1 $x1 [expr {$y0 - $half}] $x2 [expr {$y0 + $half}]
+}
+
 # met1 wire at pad level from x1 to x2
 proc emq::pad_wire {x1 x2} {
-    set half [expr {[rule m1.width] / 2.0}]
-    set y0 [pad_y]
-    m1 $x1 [expr {$y0 - $half}] $x2 [expr {$y0 + $half}]
+    m1_wire [pad_y] $x1 $x2
 }
 
 # met1 landing of two mcons on li in the pad row at x
@@ -260,9 +230,7 @@ proc emq::n_landing {x} {
 
 # met1 wire at NMOS contact level from x1 to x2
 proc emq::n_wire {x1 x2} {
-    set half [expr {[rule m1.width] / 2.0}]
-    set y0 [contact_y n]
-    m1 $x1 [expr {$y0 - $half}] $x2 [expr {$y0 + $half}]
+    m1_wire [contact_y n] $x1 $x2
 }
 
 # vertical met1 at x from y1 to y2
@@ -271,80 +239,40 @@ proc emq::m1_bar {x y1 y2} {
     m1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
-# Offsets for placing a two-cut pad or landing beside a strap or bar. Each is the
-# distance from the strap or bar centre to the centre of the nearest legal pad.
+# distance from a strap's centre to the centre of the nearest legal pad or landing
 proc emq::beside_strap {} {
     return [expr {[rule li.width] / 2.0 + [rule li.space] + [landing_half]}]
 }
 
-proc emq::beside_bar {} {
-    set landing [expr {[pair_half [rule mcon.size] [rule mcon.space]] + [rule m1.mcon_end]}]
-    return [expr {[rule m1.width] / 2.0 + [rule m1.space] + $landing}]
+# distance from a contact's centre to a strap that ends flush with its li
+proc emq::strap_reach {} {
+    return [expr {[landing_half] - [rule li.width] / 2.0}]
+}
+
+# centre-to-centre distance of two li straps of the least width
+proc emq::li_pitch {} {
+    return [expr {[rule li.width] + [rule li.space]}]
 }
 
 # centre-to-centre distance of two pads whose poly must keep the poly spacing
 proc emq::pad_pitch {} {
-    set poly_half [expr {[pair_half [rule licon.size] [rule licon.space]] + [rule licon.poly_side]}]
-    return [expr {2.0 * $poly_half + [rule poly.space]}]
+    return [expr {2.0 * [pad_half] + [rule poly.space]}]
 }
 
 # centre-to-centre distance of two met1 landings of two mcons each
 proc emq::landing_pitch {} {
-    set landing [expr {[pair_half [rule mcon.size] [rule mcon.space]] + [rule m1.mcon_end]}]
-    return [expr {2.0 * $landing + [rule m1.space]}]
-}
-
-# centre of a pad whose poly just covers the gate at x from the side given (-1 left, 1 right)
-proc emq::pad_at_gate {x side} {
-    variable frame
-    set poly_half [expr {[pair_half [rule licon.size] [rule licon.space]] + [rule licon.poly_side]}]
-    return [expr {$x + $side * ($poly_half - $frame(gate_length) / 2.0)}]
+    return [expr {2.0 * [landing_m1_half] + [rule m1.space]}]
 }
 
 # routing patterns shared by the cells
 
-# centre of a landing in the pad row that keeps li spacing left of li starting at x
-proc emq::landing_left_of {x} {
-    return [expr {$x - [rule li.space] - [landing_half]}]
-}
-
-# gate pad spanning li tracks k and k + 1, so a pin on it covers both
+# gate pad spanning li tracks k and k + 1, so a pin on it covers both; returns its x
 proc emq::pin_pad {k} {
     set half [expr {[rule li.width] / 2.0}]
-    pad [expr {([track $k] + [track [expr {$k + 1}]]) / 2.0}]
+    set x [expr {([track $k] + [track [expr {$k + 1}]]) / 2.0}]
+    pad $x
     pad_li [expr {[track $k] - $half}] [expr {[track [expr {$k + 1}]] + $half}]
-}
-
-# pad-level met1 from a landing on the li strap at strap_x to a new gate pad at pad_x
-proc emq::strap_to_pad {strap_x landing_x pad_x} {
-    pad_li $landing_x $strap_x
-    pad_landing $landing_x
-    pad $pad_x
-    pad_landing $pad_x
-    pad_wire $landing_x $pad_x
-}
-
-# pad-level met1 from the met1 at from_x to a new gate pad at pad_x
-proc emq::wire_to_pad {from_x pad_x} {
-    pad $pad_x
-    pad_landing $pad_x
-    pad_wire $from_x $pad_x
-}
-
-# NMOS-level met1 from the contact at contact_x to a landing at landing_x
-proc emq::n_link {contact_x landing_x} {
-    mcon_pair $contact_x [contact_y n]
-    n_landing $landing_x
-    n_wire $contact_x $landing_x
-}
-
-# drain at x joined by li from the NMOS contact into the pad row, and by met1 from a
-# landing there at landing_x up to the PMOS contact
-proc emq::split_strap {x landing_x} {
-    rise $x
-    pad_landing $landing_x
-    m1_bar $landing_x [pad_y] [contact_y p]
-    mcon_pair $x [contact_y p]
+    return $x
 }
 
 # diffusion of one row from x1 to x2
@@ -411,13 +339,6 @@ proc emq::cross {rise_x drop_x} {
     drop $drop_x
 }
 
-# met1 wire at PMOS contact level from x1 to x2
-proc emq::p_wire {x1 x2} {
-    set half [expr {[rule m1.width] / 2.0}]
-    set y0 [contact_y p]
-    m1 $x1 [expr {$y0 - $half}] $x2 [expr {$y0 + $half}]
-}
-
 # met1 path of minimum width through the points x1 y1 x2 y2 ..., each segment
 # horizontal or vertical, with its ends extended by half the width
 proc emq::m1_path {points} {
@@ -447,7 +368,5 @@ proc emq::channel_landing {x} {
 
 # met1 wire at channel level from x1 to x2
 proc emq::channel_wire {x1 x2} {
-    set half [expr {[rule m1.width] / 2.0}]
-    set y0 [channel_y]
-    m1 $x1 [expr {$y0 - $half}] $x2 [expr {$y0 + $half}]
+    m1_wire [channel_y] $x1 $x2
 }

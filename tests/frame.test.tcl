@@ -25,7 +25,6 @@ expect_near "frame: NPC band 0.10 around the pad cuts" [expr {$emq::y(npc_top) -
 
 # placement offsets against hand sums of the adopted rules
 expect_near "devices: pad beside a li strap, 0.085 + 0.20 + 0.28" [emq::beside_strap] 0.565
-expect_near "devices: landing beside a met1 bar, 0.07 + 0.17 + 0.37" [emq::beside_bar] 0.61
 expect_near "devices: pad pitch, 2 x 0.35 + 0.24" [emq::pad_pitch] 0.94
 expect_near "devices: landing pitch, 2 x 0.37 + 0.17" [emq::landing_pitch] 0.91
 

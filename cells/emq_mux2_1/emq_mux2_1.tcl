@@ -14,9 +14,9 @@ emq::place -start 0.19 -apart {n 3}
 emq::draw_chains
 
 proc t {k} {return [emq::track $k]}
-set reach [expr {[emq::landing_half] - [emq::rule li.width] / 2.0}]
+set reach [emq::strap_reach]
 set beside [emq::beside_strap]
-set step [expr {[emq::rule li.width] + [emq::rule li.space]}]
+set step [emq::li_pitch]
 
 # Y on li at the left edge of its contacts; M and S pads follow at the least spacing
 set y_strap [expr {[emq::node_x n Y] - $reach}]

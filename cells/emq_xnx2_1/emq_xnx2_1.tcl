@@ -15,10 +15,10 @@ emq::place
 emq::draw_chains
 
 proc t {k} {return [emq::track $k]}
-set reach [expr {[emq::landing_half] - [emq::rule li.width] / 2.0}]
+set reach [emq::strap_reach]
 set beside [emq::beside_strap]
-set step [expr {[emq::rule li.width] + [emq::rule li.space]}]
-set half_pad [expr {[emq::pair_half [emq::rule licon.size] [emq::rule licon.space]] + [emq::rule licon.poly_side]}]
+set step [emq::li_pitch]
+set half_pad [emq::pad_half]
 set half_line [expr {$emq::frame(gate_length) / 2.0}]
 
 # inverters: X_N strap, X and A pads at the least pitch, A_N strap
@@ -55,7 +55,7 @@ set an_pad [expr {$x_rise + $beside}]
 emq::pad $an_pad
 
 # B, NMOS side: contact up into the pad row, landing clear of the A_N landing above
-set landing [expr {[emq::landing_half] + [emq::rule m1.mcon_end]}]
+set landing [emq::landing_m1_half]
 set b_rise [expr {$an_pad + [emq::landing_half] + $step - [emq::rule li.width] / 2.0}]
 emq::rise $b_rise
 set b_landing [expr {$an_pad + 2.0 * $landing + [emq::rule m1.space]}]

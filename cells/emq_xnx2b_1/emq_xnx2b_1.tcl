@@ -17,20 +17,17 @@ emq::place -start 0.19 -space {n 2 0.10} -space {n 3 0.15}
 emq::draw_chains
 
 proc t {k} {return [emq::track $k]}
-set reach [expr {[emq::landing_half] - [emq::rule li.width] / 2.0}]
+set reach [emq::strap_reach]
 set beside [emq::beside_strap]
-set step [expr {[emq::rule li.width] + [emq::rule li.space]}]
-set half_pad [expr {[emq::pair_half [emq::rule licon.size] [emq::rule licon.space]] + [emq::rule licon.poly_side]}]
-set landing [expr {[emq::landing_half] + [emq::rule m1.mcon_end]}]
-set landings [expr {2.0 * $landing + [emq::rule m1.space]}]
+set step [emq::li_pitch]
+set landing [emq::landing_m1_half]
 
 # inverters: B_N strap, B pad, A pin pad over two tracks, A_N strap
 set bn_strap [expr {[emq::node_x n B_N 0] - $reach}]
 emq::strap $bn_strap
 set b_pad [expr {$bn_strap + $beside}]
 emq::pad $b_pad
-emq::pin_pad 3
-set a_pad [expr {([t 3] + [t 4]) / 2.0}]
+set a_pad [emq::pin_pad 3]
 set an_strap [expr {[t 4] + $step}]
 emq::strap $an_strap
 
@@ -73,7 +70,7 @@ emq::pad_wire $b_left $b_right
 emq::m1 [expr {$b_left - $landing}] [emq::pad_y] [expr {$b_channel + $landing}] [emq::channel_y]
 
 # X: NMOS and PMOS contacts each in met1 to the output inverter's pad
-set an_pad [expr {$b_right + $landings}]
+set an_pad [expr {$b_right + [emq::landing_pitch]}]
 set x_pad [expr {$an_pad + [emq::pad_pitch]}]
 set xn_strap [expr {$x_pad + $beside}]
 emq::strap $xn_strap
