@@ -165,9 +165,11 @@ files and Magic, KLayout and tclsh in a scratch folder.
      - blocker for those cells
      - ``cell_begin`` refuses a cell over 59 sites. The generator must be made denser
        before the compressor and the flip-flops are drawn.
-     - ``tests/frame.test.tcl`` (59 sites start, 60 are refused). The density itself
-       stays open under ``req:cell:emq_cmp42_1`` and ``req:cell:emq_dfbbp_1``; a block
-       run will show the tap pitch.
+     - ``tests/frame.test.tcl`` (59 sites start, 60 are refused). emq_cmp42_1 is drawn
+       two rows high in 44 sites (row template document, compound cells), and sign-off
+       drc passes it between taps in the sign-off run of the commit that adds it. The
+       density of emq_dfbbp_1 stays open under ``req:cell:emq_dfbbp_1``; a block run
+       will show the tap pitch.
    * - 16
      - A pin that drives only gates has access points only on its pad, and another
        net's pad-level met1 over the pad removes them.
@@ -297,3 +299,63 @@ The reviewer also found kit li 0.18 um from our VPWR rail li across the edge of
 sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 and five other lpflow cells, under
 the adopted li.3 of 0.20 and above the kit's 0.17. Our rail li is drawn as the kit's own
 cells draw theirs, so it is left as it is.
+
+Review of the compound cells
+----------------------------
+
+Drawing emq_cmp42_1 two rows high, from tiles joined on met2 and met3 by a router in the
+top cell, went to one reviewer with the requirements and the changed part of the row
+template document. No layout of the cell was given. The reviewer wrote a stand-in LEF of
+the same size, rails, pins and obstructions, and placed it with OpenROAD on the sky130hd
+platform (taps, detailed placement and the platform's power grid), and checked the band
+and rule arithmetic in Magic. Cases that held: the sites and area add up, rows pair as
+the document says, pins stay on the met1 tracks when mirrored, the new rule rows match
+the tech file, and sign-off puts a two-row cell between taps at the same x in both rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 29
+     - The platform's ``tapcell -distance 14`` staggers taps from row to row, so two rows
+       are free at once for at most 29 sites. Detailed placement fails (DPL-0036) on one
+       44-site emq_cmp42_1 in a nearly empty core.
+     - blocker for the block
+     - The block places the kit's tap at the same x in every row, 27.6 um apart. With
+       that, the reviewer placed six instances, the worst distance to a tap 13.57 um.
+     - Not yet run: comes with the block (``req:block``, sign-off routed), listed as
+       ``req:case:aligned_taps``.
+   * - 30
+     - With ``SYMMETRY X Y`` the placer put six instances on row pairs that run VPWR,
+       VGND, VPWR, and ``check_placement`` reported nothing.
+     - serious
+     - The compound cell's LEF gives ``SYMMETRY Y`` alone.
+     - The committed LEF, held to the build by sign-off rebuilt. A placement check comes
+       with the block.
+   * - 31
+     - pdngen drops via stacks from the met4 straps onto the rails under the cell: one
+       covered x 11.655 to 13.185, y 2.535 to 2.905 of the cell, where its met2 crosses
+       between the rows.
+     - serious
+     - The block obstructs met2 and met3 over each emq_cmp42_1 while pdngen runs; in the
+       reviewer's trial no stack below met4 was then left inside an instance.
+     - Not yet run: comes with the block, listed as ``req:case:pdn_obstruction``.
+   * - 32
+     - The document gave as the reason for keeping tiles as subcells that Magic takes one
+       box per MASKHINTS property. A property of two boxes gave two nsdm boxes in the
+       reviewer's GDS.
+     - minor
+     - The reason now given is the one that stands: each tile is a row cell of the
+       template, with its own bands.
+     - This document.
+   * - 33
+     - The retry limit of the router was 12, the count that the cell used, so any change
+       that cost one more retry would stop the build.
+     - minor
+     - The limit is 20, and the build prints the count it used.
+     - The layout log of ``make check``.

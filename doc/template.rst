@@ -212,58 +212,101 @@ A row cell must also fit between two taps. The platform places taps with
 59 sites between two of them, and ``cell_begin`` refuses a wider cell. The first and
 last rows of a block hold a tap every 14 um, which a block run has yet to show.
 
-Width budget of the next central cells
---------------------------------------
-
-The chains of the two remaining central cells were placed by ``emq::place`` of the
-commit that adds this section, in a scratch run, devices only, from scratch schematics
-of the circuits we mean to draw. Neither the schematics nor the chains are committed
-yet. A search tried random splits of each row into the fewest chains, in random orders
-and orientations, and improved the best by swapping and reversing chains, 800 steps from
-each of six starts, three seeds per cell. Where the placer found a line with no room for
-a pad, the search widened the gap before the next line in steps of 0.1 um until every
-line had its pad, and scored the row with those gaps.
+Compound cells
+--------------
 
 emq_cmp42_1 has 46 devices: XOR1 and XOR2 as Fig. 3(c), XOR3 as Fig. 4(a) (a
 transmission-gate multiplexer from both polarities with an inverter for H3_P), XOR4 as
-Fig. 5(a) (an inverter on CIN and two transmission gates), the two Fig. 6 multiplexers
-for COUT_N and C_N, one inverter for X4_N, which the C multiplexer needs, and the
-inverters on S, C and COUT. emq_dfbbp_1 has 32: two clock inverters, a
-transmission-gate input and a NAND2 forward gate in each latch, clocked NAND2 feedback
-in each latch (master on SET_B, slave on RESET_B), and two output inverters.
+Fig. 5(a) (an inverter on CIN and two transmission gates), the two Fig. 6 multiplexers,
+one inverter for X3_N, which the COUT multiplexer needs, and the inverters on S, C and
+COUT. As one row cell its chains alone take 64 to 69 sites (a scratch search over chain
+orders, at the commit that added the device chains), more than the 59 between two taps,
+because every line that the two rows can't share needs a pad of its own in the single
+pad row. It is therefore drawn two rows high, 44 sites wide.
 
-============  ==================  =========================  =====  =====================
-cell          chains (NMOS/PMOS)  chains alone               sites  room under 59 sites
-============  ==================  =========================  =====  =====================
-emq_cmp42_1   4 / 6               29.02 um, 11 of 35 shared  64     none
-emq_cmp42_1   11 / 11             31.45 um, 22 of 24 shared  69     none
-emq_dfbbp_1   4 / 4               19.21 um, 10 of 22 shared  42     17 sites
-============  ==================  =========================  =====  =====================
+A compound cell is built from tiles. Each tile is a row cell of its own, drawn with the
+usual frame, chains and local wiring, and placed by ``emq::compound_top`` in the lower
+row or, mirrored about the shared VPWR rail, in the upper row, so the cell's rails run
+VGND, VPWR, VGND. The tiles stay Magic subcells in the GDS, each with its own implant,
+hvtp and NPC bands as the row template draws them, and empty tiles fill the rows to the
+cell's width.
 
-The first compressor row is the best of the search. The second keeps the modules apart,
-one chain each, with both lines of every transmission gate shared as in emq_xnx2b_1. In
-the three drawn cells, where most lines are shared, routing added 3 to 10 percent to the
-width of the chains.
+==================  =====  =====  ====================================================
+tile                row    sites  contents
+==================  =====  =====  ====================================================
+emq_cmp42_1_fill0   lower  2      rails and bands only
+emq_cmp42_1_xor1    lower  15     XOR1, as emq_xnx2_1 (``emq::xor3c``), mirrored
+emq_cmp42_1_cout    lower  12     COUT multiplexer and the COUT inverter
+emq_cmp42_1_xor2    lower  15     XOR2, as emq_xnx2_1
+emq_cmp42_1_sum     upper  12     XOR4's transmission gates and the S inverter, mirrored
+emq_cmp42_1_inv     upper  6      the CIN and H3 inverters
+emq_cmp42_1_xor3    upper  8      XOR3's transmission gates, mirrored
+emq_cmp42_1_carry   upper  12     C multiplexer and the C inverter
+emq_cmp42_1_fill1   upper  1      rails and bands only
+emq_cmp42_1_invx3   upper  5      the X3 inverter, mirrored
+==================  =====  =====  ====================================================
 
-emq_dfbbp_1 fits. At that routing cost it comes to 43 to 46 sites, so the 44 sites set
-for it are within reach but tight.
+The order of the tiles was chosen by a scratch search that put the fewest nets across
+any vertical cut (six) at the least total span. ``emq::tgpair`` draws the two
+transmission gates of Fig. 6 in the shifted pattern of emq_mux2_1, with an output
+inverter when asked, and ``emq::inverters`` one or two inverters on a shared rail
+contact.
 
-emq_cmp42_1 does not fit between two taps at this density. Its best rows take 64 sites
-before routing: each of the 24 lines that are not shared needs a pad of its own, and a
-pad row of that length holds them only with gaps added. With the lines shared, the
-chains take 69 sites. What would make it fit, nearest first:
+A tile offers each net that leaves it as a port: a via1 pair on the tile's met1, with a
+met2 landing. The port sits where the net's met1 already is (a PMOS contact, a pad
+landing, the select's met1) and where a met2 wire can leave it. Cell pins stay on li in
+the tiles, at track crossings with two access points, and the top cell labels them over
+a patch of li.
 
-- A double-height cell, two rows high, with XOR1, XOR2 and the COUT multiplexer (22
-  devices) in one row and the rest (24 devices) in the other. The same search, with no
-  gaps needed, puts their chains at 14.15 um (31 sites, 7 of 15 lines shared) and
-  15.01 um (33 sites, 10 of 14 shared).
-- The 3.33 um template of the next release, whose extra 0.61 um could hold a second row
-  of poly contacts, so that pads of different nets need not stand 0.94 um apart. This
-  has not been drawn.
-- Two row cells instead of one, split the same way as the double-height cell.
+The top cell joins the ports on met2 and met3 with ``emq::route_nets``, a maze search on
+a 0.05 um grid. A wire's centre keeps its half width plus the adopted spacing from every
+other net's metal, and its half width plus half the spacing from the cell edge. A change
+of layer is a via2 pair whose two landings must fit the same way, and it is kept off the
+ports, so that a via2 pair never half covers a port's via1 pair. Steps cost
+least along each layer's direction (met2 vertical, met3 horizontal), and a turn and a
+via pair add cost, so routes keep few corners. A net that finds no way is searched again
+through the routed nets at a cost, the nets in its way are taken up and queued behind
+it, and the cell gives up after a fixed count of such retries. emq_cmp42_1 fixes its
+order of nets in its source, allows 20 retries and uses 12, which its build prints. ``emq::notch_fill`` closes gaps under the spacing
+between two pieces of one net, and ``emq::route_check`` then holds every pair of nets on
+a layer to the adopted spacing and stops the build on any fault.
 
-A single cut on every poly contact would halve the pad, but the requirements' yield
-goal rules it out, and XOR4 as Fig. 5(b) would save only two devices.
+The search is slow in Tcl: emq_cmp42_1 takes about 9 minutes of one core to build, most
+of it in the 12 retries. The routing uses met2 and met3, which the kit's hd cells leave
+to the router, so the LEF carries met2 and met3 obstructions over most of the cell.
+
+A cell two rows high fits only a pair of rows whose lower row has VGND at its bottom,
+that is, every other row pair of a block. Its LEF keeps the unithd site and SIZE 20.24 by
+5.44, with SYMMETRY Y alone, so that the placer never flips it onto a pair that runs
+VPWR, VGND, VPWR. Sign-off's checks take it as a row cell: abutment places it in rows
+5.44 um apart, and drc between taps at the same x in both rows.
+
+The block must serve such a cell in two ways. The platform's tapcell staggers its taps
+from row to row, which leaves at most 29 sites free in two rows at once, so the block
+places the kit's tap at the same x in every row, 27.6 um apart. And pdngen drops via
+stacks from the met4 straps onto the rails without regard to a cell's obstructions, so
+the block obstructs met2 and met3 over each emq_cmp42_1 while the power grid is built.
+
+============  =====  ===============  =================  ==============================
+cell          sites  area (um2)       two fa_1 (um2)     what sets the width
+============  =====  ===============  =================  ==============================
+emq_cmp42_1   44     110.11           40.04              the lower row, two XOR tiles
+                                                         of 15 sites and the COUT tile
+============  =====  ===============  =================  ==============================
+
+Width budget of emq_dfbbp_1
+---------------------------
+
+The chains of the flip-flop were placed by ``emq::place`` of the commit that added the
+device chains, in a scratch run, devices only, from a scratch schematic of the circuit we
+mean to draw: two clock inverters, a transmission-gate input and a NAND2 forward gate in
+each latch, clocked NAND2 feedback in each latch (master on SET_B, slave on RESET_B), and
+two output inverters, 32 devices. A search tried random splits of each row into the
+fewest chains, in random orders and orientations, and improved the best by swapping and
+reversing chains. Its best row takes 19.21 um for the chains alone (4 NMOS and 4 PMOS
+chains, 10 of 22 lines shared), 42 sites. In the three cells drawn before it, routing
+added 3 to 10 percent to the width of the chains, so emq_dfbbp_1 comes to 43 to 46
+sites, and the 44 sites set for it are within reach but tight.
 
 Rule table
 ----------
@@ -272,6 +315,10 @@ Each row gives the rule name as sky130A.tech spells it, the kit minimum, the ado
 value, the margin between them and, where the margin is under 0.03 um, the reason.
 ``tests/rules.test.tcl`` checks every minimum against the values that sky130A.tech gives
 for that rule name, apart from licon.9 to psdm, which is measured on the kit's GDS. The
-rows with less than 0.03 um of margin are the cut sizes (drawn exactly), the minimum li
-and met1 widths (only where no cut sits), and li.5, whose 0.08 um enclosure is taken
-vertically in a column that has no slack for more.
+via1, met2, via2 and met3 rows, which the compound cells use, are held against the kit's
+KLayout deck instead, because sky130A.tech states its via rules with the lower metal's
+enclosure folded in (its via.1a row reads 0.26 um, the 0.15 um cut and twice via.4a);
+via.1a, via2.1a and via2.4a, which the deck states without a value, are held against
+those sums. The rows with less than 0.03 um of margin are the cut sizes (drawn exactly),
+the minimum li, met1, met2 and met3 widths (only where no cut sits), and li.5, whose
+0.08 um enclosure is taken vertically in a column that has no slack for more.

@@ -15,7 +15,9 @@ namespace eval emq {
     array set placed {}
 }
 
-# subcircuit ports, nets and MOS devices of one cell from its CDL
+# Subcircuit ports, nets and MOS devices of one cell from its CDL. Instances of
+# subcircuits of the same file are flattened: device XXOR1/MN0, and an inner net N1 of
+# XXOR1 becomes XXOR1_N1, as in the netlist that sign-off extracts.
 proc emq::schematic_read {path name} {
     variable schematic
     if {[catch {open $path r} channel]} {
@@ -25,10 +27,9 @@ proc emq::schematic_read {path name} {
     close $channel
     set text [string map [list "\n+" " "] $text]
 
-    array unset schematic
-    set inside 0
-    set devices {}
-    set nets {}
+    # every subcircuit's ports and lines
+    set bodies [dict create]
+    set current ""
     foreach line [split $text "\n"] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} {
@@ -36,20 +37,95 @@ proc emq::schematic_read {path name} {
         }
         set words [regexp -all -inline {\S+} $line]
         set head [string toupper [lindex $words 0]]
-        if {$head eq ".SUBCKT" && [lindex $words 1] eq $name} {
-            set inside 1
-            set ports [lrange $words 2 end]
-            set nets $ports
+        if {$head eq ".SUBCKT"} {
+            set current [lindex $words 1]
+            dict set bodies $current [dict create ports [lrange $words 2 end] lines {} ended 0]
             continue
         }
-        if {!$inside} {
+        if {$current eq ""} {
             continue
         }
         if {$head eq ".ENDS"} {
-            set inside 2
-            break
+            dict set bodies $current ended 1
+            set current ""
+            continue
         }
-        if {[string toupper [string index $line 0]] ne "M"} {
+        dict with bodies $current {
+            lappend lines $line
+        }
+    }
+    if {![dict exists $bodies $name]} {
+        error "schematic: $path has no subcircuit $name"
+    }
+    if {![dict get $bodies $name ended]} {
+        error "schematic: $path: subcircuit $name has no .ENDS"
+    }
+
+    array unset schematic
+    set ports [dict get $bodies $name ports]
+    set nets $ports
+    set devices [schematic_expand $path $bodies $name "" [dict create] {}]
+    if {[llength $devices] == 0} {
+        error "schematic: $path: subcircuit $name has no devices"
+    }
+    foreach device $devices {
+        lassign $device device_name type drain gate source
+        foreach net [list $drain $gate $source] {
+            if {$net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    set schematic(name) $name
+    set schematic(ports) $ports
+    set schematic(nets) $nets
+    set schematic(devices) $devices
+    set schematic(undrawn) $devices
+    set schematic(final) 1
+}
+
+# devices of subcircuit NAME, with its nets renamed through MAP and inner nets prefixed
+proc emq::schematic_expand {path bodies name prefix map stack} {
+    if {$name in $stack} {
+        error "schematic: $path: subcircuit $name contains itself"
+    }
+    lappend stack $name
+    set body [dict get $bodies $name]
+    if {![dict get $body ended]} {
+        error "schematic: $path: subcircuit $name has no .ENDS"
+    }
+    set rename [list apply {{map prefix net} {
+        if {[dict exists $map $net]} {
+            return [dict get $map $net]
+        }
+        return "$prefix$net"
+    }} $map $prefix]
+    set devices {}
+    foreach line [dict get $body lines] {
+        set words [regexp -all -inline {\S+} $line]
+        set kind [string toupper [string index $line 0]]
+        if {$kind eq "X"} {
+            set instance [lindex $words 0]
+            set child [lindex $words end]
+            if {![dict exists $bodies $child]} {
+                error "schematic: $path: instance $instance names the subcircuit '$child', which the file does not hold"
+            }
+            set child_ports [dict get $bodies $child ports]
+            set actual [lrange $words 1 end-1]
+            if {[llength $actual] != [llength $child_ports]} {
+                error "schematic: $path: instance $instance has [llength $actual] nets for the [llength $child_ports] ports of $child"
+            }
+            set child_map [dict create]
+            foreach port $child_ports net $actual {
+                dict set child_map $port [{*}$rename $net]
+            }
+            foreach device [schematic_expand $path $bodies $child "$prefix${instance}_" $child_map $stack] {
+                lset device 0 "$instance/[lindex $device 0]"
+                lappend devices $device
+            }
+            continue
+        }
+        if {$kind ne "M"} {
             error "schematic: $path: cannot read the line '$line'"
         }
         if {[llength $words] < 6} {
@@ -69,26 +145,10 @@ proc emq::schematic_read {path name} {
                 dict set size $key $value
             }
         }
-        lappend devices [list $device $type $drain $gate $source $size]
-        foreach net [list $drain $gate $source] {
-            if {$net ni $nets} {
-                lappend nets $net
-            }
-        }
+        lappend devices [list $device $type [{*}$rename $drain] [{*}$rename $gate] \
+            [{*}$rename $source] $size]
     }
-    if {$inside == 0} {
-        error "schematic: $path has no subcircuit $name"
-    }
-    if {$inside == 1} {
-        error "schematic: $path: subcircuit $name has no .ENDS"
-    }
-    if {[llength $devices] == 0} {
-        error "schematic: $path: subcircuit $name has no devices"
-    }
-    set schematic(name) $name
-    set schematic(ports) $ports
-    set schematic(nets) $nets
-    set schematic(devices) $devices
+    return $devices
 }
 
 proc emq::chains_reset {} {
@@ -204,28 +264,38 @@ proc emq::chains_check {} {
             }
         }
     }
-    set wanted {}
-    foreach device $schematic(devices) {
-        lassign $device name type drain gate source
-        lappend wanted [list $type $gate {*}[lsort [list $drain $source]]]
-    }
-    set left $wanted
+    set left $schematic(undrawn)
     foreach device $drawn {
-        set index [lsearch -exact $left $device]
+        set index [lsearch -exact [device_keys $left] $device]
         if {$index < 0} {
             lassign $device type gate a b
             error "chains: the $type device $a ($gate) $b is not in the schematic, or is drawn twice"
         }
         set left [lreplace $left $index $index]
     }
-    if {[llength $left] > 0} {
-        set names {}
-        foreach device $left {
-            lassign $device type gate a b
-            lappend names "$type $a ($gate) $b"
-        }
-        error "chains: no chain holds the schematic devices [join $names {, }]"
+    if {$schematic(final) && [llength $left] > 0} {
+        error "chains: no chain holds the schematic devices [device_names $left]"
     }
+    return $left
+}
+
+# each device as type, gate and its two diffusion nets in order
+proc emq::device_keys {devices} {
+    set keys {}
+    foreach device $devices {
+        lassign $device name type drain gate source
+        lappend keys [list $type $gate {*}[lsort [list $drain $source]]]
+    }
+    return $keys
+}
+
+proc emq::device_names {devices} {
+    set names {}
+    foreach key [device_keys $devices] {
+        lassign $key type gate a b
+        lappend names "$type $a ($gate) $b"
+    }
+    return [join $names {, }]
 }
 
 # A node needs no contact when it is inside a chain, joins exactly two diffusions and no
@@ -314,7 +384,7 @@ proc emq::place {args} {
             error "place: the [expr {$row eq "n" ? "NMOS" : "PMOS"}] row has no chain"
         }
     }
-    chains_check
+    set undrawn [chains_check]
 
     # gates of each row in order, with the least distance from the gate before
     foreach row {n p} {
@@ -493,6 +563,12 @@ proc emq::place {args} {
     }
     set placed(right) [expr {[lindex [span $rights] 1] + [dict get $pitch edge]}]
     place_check $width
+
+    # a tile of a compound cell takes its devices out of the schematic's pool
+    variable schematic
+    if {!$schematic(final)} {
+        set schematic(undrawn) $undrawn
+    }
     return $placed(right)
 }
 

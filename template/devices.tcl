@@ -162,6 +162,33 @@ proc emq::contact_y {type} {
     return $y(pm1)
 }
 
+# bottom and top of the contact li of this type
+proc emq::contact_span {type} {
+    variable y
+    if {$type eq "n"} {
+        return [list $y(nli_bottom) $y(nli_top)]
+    }
+    return [list $y(pli_bottom) $y(pli_top)]
+}
+
+# y of a via pair on met1 at the NMOS or PMOS contact level, clear of the rails, or
+# between the channel and the PMOS landings (s_n)
+proc emq::port_y {level} {
+    variable y
+    set via_half [expr {[rule via.size] / 2.0 + [rule m1.via_side]}]
+    set mcon_half [expr {[rule mcon.size] / 2.0 + [rule m1.mcon_side]}]
+    switch -- $level {
+        n {return [lindex [span [list [contact_y n] [expr {$y(vgnd_m1_top) + [rule m1.space] + $via_half}]]] 1]}
+        p {return [lindex [span [list [contact_y p] [expr {$y(vpwr_m1_bottom) - [rule m1.space] - $via_half}]]] 0]}
+        s_n {
+            set m2_half [expr {[rule via.size] / 2.0 + [rule m2.via_side]}]
+            return [lindex [span [list [expr {[contact_y p] - $mcon_half - [rule m1.space] - $via_half}] \
+                [expr {[port_y p] - 2.0 * $m2_half - [rule m2.space]}]]] 0]
+        }
+        default {error "port_y: level must be n, p or s_n, found '$level'"}
+    }
+}
+
 proc emq::channel_y {} {
     variable y
     return [expr {($y(channel_bottom) + $y(channel_top)) / 2.0}]
@@ -342,14 +369,18 @@ proc emq::cross {rise_x drop_x} {
 # met1 path of minimum width through the points x1 y1 x2 y2 ..., each segment
 # horizontal or vertical, with its ends extended by half the width
 proc emq::m1_path {points} {
-    set half [expr {[rule m1.width] / 2.0}]
+    path metal1 [rule m1.width] $points
+}
+
+proc emq::path {layer wire points} {
+    set half [expr {$wire / 2.0}]
     foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
         if {$x2 eq ""} {
             break
         }
         lassign [span [list $x1 $x2]] left right
         lassign [span [list $y1 $y2]] bottom top
-        m1 [expr {$left - $half}] [expr {$bottom - $half}] [expr {$right + $half}] [expr {$top + $half}]
+        paint $layer [expr {$left - $half}] [expr {$bottom - $half}] [expr {$right + $half}] [expr {$top + $half}]
     }
 }
 
@@ -370,3 +401,49 @@ proc emq::channel_landing {x} {
 proc emq::channel_wire {x1 x2} {
     m1_wire [channel_y] $x1 $x2
 }
+
+# two via1 cuts centred at (x, y0), side by side along x (h) or stacked along y (v),
+# with their met1 and met2 landings
+proc emq::via_pair {x y0 {direction h}} {
+    cut_stack via1 metal1 metal2 [rule via.size] [rule via.space] \
+        [rule m1.via_side] [rule m1.via_end] [rule m2.via_side] [rule m2.via_end] \
+        [rule_minimum m1.via_side] $x $y0 $direction
+}
+
+# two via2 cuts, as via_pair, with their met2 and met3 landings
+proc emq::via2_pair {x y0 {direction h}} {
+    cut_stack via2 metal2 metal3 [rule via2.size] [rule via2.space] \
+        [rule m2.via2_side] [rule m2.via2_end] [rule m3.via2_side] [rule m3.via2_side] \
+        [rule_minimum m2.via2_side] $x $y0 $direction
+}
+
+# Magic draws a via cut as its lower metal's least overlap (0.26 square for a 0.15
+# via1 cut), so each cut is painted BOX beyond the cut on every side.
+proc emq::cut_stack {layer lower upper cut space lower_side lower_end upper_side upper_end box x y0 direction} {
+    if {$direction ni {h v}} {
+        error "cut_stack: direction must be h or v, found '$direction'"
+    }
+    set inner [expr {$space / 2.0 + $cut / 2.0}]
+    set along [expr {$inner + $cut / 2.0}]
+    foreach {metal side end} [list $lower $lower_side $lower_end $upper $upper_side $upper_end] {
+        set long [expr {$along + $end}]
+        set short [expr {$cut / 2.0 + $side}]
+        if {$direction eq "h"} {
+            paint $metal [expr {$x - $long}] [expr {$y0 - $short}] [expr {$x + $long}] [expr {$y0 + $short}]
+        } else {
+            paint $metal [expr {$x - $short}] [expr {$y0 - $long}] [expr {$x + $short}] [expr {$y0 + $long}]
+        }
+    }
+    set half [expr {$cut / 2.0 + $box}]
+    foreach sign {-1 1} {
+        if {$direction eq "h"} {
+            set cx [expr {$x + $sign * $inner}]
+            set cy $y0
+        } else {
+            set cx $x
+            set cy [expr {$y0 + $sign * $inner}]
+        }
+        paint $layer [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
+    }
+}
+

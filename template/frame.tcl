@@ -81,6 +81,13 @@ proc emq::diff_edge {} {
     return [expr {[rule diff.space] - $frame(kit_diff_edge)}]
 }
 
+# x of the li track nearest to x
+proc emq::track_near {x} {
+    variable frame
+    set k [expr {int(round(($x - $frame(li_x_offset)) / $frame(li_x_pitch)))}]
+    return [track $k]
+}
+
 # x of li track k, fixed to the cell origin
 proc emq::track {k} {
     variable frame

@@ -25,6 +25,21 @@ namespace eval emq {
         {m1.space           met1.2     0.140 0.170 0.030 ""}
         {m1.mcon_side       met1.4     0.030 0.060 0.030 ""}
         {m1.mcon_end        met1.5     0.060 0.090 0.030 ""}
+        {via.size           via.1a     0.150 0.150 0.000 "a cut is drawn at exactly the kit's size"}
+        {via.space          via.2      0.170 0.200 0.030 ""}
+        {m1.via_side        via.4a     0.055 0.085 0.030 ""}
+        {m1.via_end         via.5a     0.085 0.115 0.030 ""}
+        {m2.width           met2.1     0.140 0.140 0.000 "wires stay at the minimum width away from cuts"}
+        {m2.space           met2.2     0.140 0.170 0.030 ""}
+        {m2.via_side        met2.4     0.055 0.085 0.030 ""}
+        {m2.via_end         met2.5     0.085 0.115 0.030 ""}
+        {via2.size          via2.1a    0.200 0.200 0.000 "a cut is drawn at exactly the kit's size"}
+        {via2.space         via2.2     0.200 0.230 0.030 ""}
+        {m2.via2_side       via2.4     0.040 0.070 0.030 ""}
+        {m2.via2_end        via2.4a    0.085 0.115 0.030 ""}
+        {m3.width           met3.1     0.300 0.300 0.000 "wires stay at the minimum width away from cuts"}
+        {m3.space           met3.2     0.300 0.330 0.030 ""}
+        {m3.via2_side       met3.4     0.065 0.095 0.030 ""}
         {poly.space         poly.2     0.210 0.240 0.030 ""}
         {poly.diff_space    poly.4     0.075 0.105 0.030 ""}
         {poly.endcap        poly.8     0.130 0.160 0.030 ""}
@@ -40,6 +55,8 @@ namespace eval emq {
         licon.poly_side licon.poly_end licon.ndiff_space licon.pdiff_space licon.psdm_space
         li.width li.space li.licon_end mcon.size mcon.space
         m1.width m1.space m1.mcon_side m1.mcon_end
+        via.size via.space m1.via_side m1.via_end m2.width m2.space m2.via_side m2.via_end
+        via2.size via2.space m2.via2_side m2.via2_end m3.width m3.space m3.via2_side
         poly.space poly.diff_space poly.endcap diff.space
         nwell.pdiff_encl nwell.ndiff_space nsdm.ndiff_grow
     }

@@ -144,12 +144,32 @@ expect_error "schematic: a cell the file lacks" {
 set garbled [file join [file dirname [info script]] .. build test_garbled.cdl]
 file mkdir [file dirname $garbled]
 set channel [open $garbled w]
-puts $channel ".SUBCKT emq_case_chains A Y\nXU1 A Y inv\n.ENDS"
+puts $channel ".SUBCKT emq_case_chains A Y\nR1 A Y 1k\n.ENDS\n.SUBCKT emq_case_open A Y\nXU1 A Y inv\n.ENDS"
 close $channel
-expect_error "schematic: a line that is not a device" {
+expect_error "schematic: a line that is neither a device nor an instance" {
     emq::schematic_read $garbled emq_case_chains
-} "schematic: *cannot read the line 'XU1 A Y inv'"
+} "schematic: *cannot read the line 'R1 A Y 1k'"
+expect_error "schematic: an instance of a subcircuit the file lacks" {
+    emq::schematic_read $garbled emq_case_open
+} "schematic: *instance XU1 names the subcircuit 'inv', which the file does not hold"
 file delete $garbled
+
+# hierarchy: instances are flattened two levels down, inner nets take the instance path
+emq::schematic_read [file join $cases hierarchy.cdl] emq_case_top
+expect_value "schematic: two levels flatten to eight devices" [llength $emq::schematic(devices)] 8
+expect_value "schematic: a device is named by its instance path" \
+    [lindex $emq::schematic(devices) 4 0] XPAIR/XU2/MN0
+expect_value "schematic: an inner stack node takes the instance path" \
+    [lrange [lindex $emq::schematic(devices) 5] 2 4] {XPAIR_XU2_N1 XPAIR_MID VGND}
+expect_value "schematic: a net between instances takes the parent's path" \
+    [lindex $emq::schematic(devices) 0 2] XPAIR_MID
+expect_value "schematic: ports keep the top-level names" [lindex $emq::schematic(devices) 7 2] Y
+expect_error "schematic: an instance with too few nets" {
+    emq::schematic_read [file join $cases hierarchy.cdl] emq_case_short
+} "schematic: *instance XU1 has 3 nets for the 5 ports of emq_case_nand"
+expect_error "schematic: a subcircuit that contains itself" {
+    emq::schematic_read [file join $cases hierarchy.cdl] emq_case_loop
+} "schematic: *subcircuit emq_case_loop contains itself"
 emq::schematic_read [file join $cases chains.cdl] emq_case_chains
 expect_value "schematic: continuation lines are joined" [llength $emq::schematic(devices)] 6
 

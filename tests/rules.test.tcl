@@ -75,6 +75,24 @@ proc agrees {text kit minimum} {
     return ""
 }
 
+# value in um that the KLayout deck's message for a rule ends with, as in
+# "via.4a : min. m1 enclosure of 0.15um via : 0.055um"; met2 rules are spelt m2 there
+proc deck_agrees {deck kit minimum} {
+    set name [string map {met2. m2. met3. m3.} $kit]
+    set pattern "\"[string map {. \\.} $name] : \[^\"\]* : (\[0-9.\]+)um\""
+    if {![regexp $pattern $deck -> value]} {
+        return "the KLayout deck states no value for $kit"
+    }
+    set have [expr {int(round($value * 1000))}]
+    set nm [expr {int(round($minimum * 1000))}]
+    if {$have != $nm} {
+        return "$nm nm is not the value of $kit in the KLayout deck, $have"
+    }
+    return ""
+}
+set deck_rows {via.size via.space m1.via_side m1.via_end m2.width m2.space m2.via_side m2.via_end
+    via2.size via2.space m2.via2_side m2.via2_end m3.width m3.space m3.via2_side}
+
 set pdk_root /opt/pdk
 if {[info exists ::env(PDK_ROOT)]} {
     set pdk_root $::env(PDK_ROOT)
@@ -91,6 +109,9 @@ if {[catch {open $tech_file r} channel]} {
     set elsewhere {licon.psdm_space}
     foreach row $emq::rule_table {
         lassign $row name kit minimum
+        if {$name in $deck_rows} {
+            continue
+        }
         set problem [agrees $text $kit $minimum]
         if {$name in $elsewhere} {
             if {$problem ne ""} {
@@ -105,6 +126,42 @@ if {[catch {open $tech_file r} channel]} {
         } else {
             puts "FAIL rules: $name: $problem"
         }
+    }
+
+    # sky130A.tech folds the lower metal's enclosure into its via rules (via.1a + 2 *
+    # via.4a), so the via rows are held against the kit's KLayout deck, and via.1a,
+    # via2.1a and via2.4a, which the deck states without a value, against the tech file
+    set deck_file [file join $pdk_root sky130A libs.tech klayout drc sky130A_mr.drc]
+    if {[catch {open $deck_file r} channel]} {
+        puts "FAIL rules: the kit's KLayout deck cannot be read: $channel"
+    } else {
+        set deck [read $channel]
+        close $channel
+        foreach name $deck_rows {
+            set kit [lindex $emq::rules($name) 0]
+            set problem [deck_agrees $deck $kit [emq::rule_minimum $name]]
+            if {$name eq "via.size"} {
+                set sum [expr {[emq::rule_minimum via.size] + 2.0 * [emq::rule_minimum m1.via_side]}]
+                set problem [agrees $text via.1a $sum]
+            }
+            if {$name eq "via2.size"} {
+                set sum [expr {[emq::rule_minimum via2.size] + 2.0 * [emq::rule_minimum m2.via2_side]}]
+                set problem [agrees $text via2.1a $sum]
+            }
+            if {$name eq "m2.via2_end"} {
+                set step [expr {[emq::rule_minimum m2.via2_end] - [emq::rule_minimum m2.via2_side]}]
+                set problem [agrees $text via2.4a $step]
+            }
+            if {$problem eq ""} {
+                puts "PASS rules: $name minimum agrees with $kit in the kit's rule decks"
+            } else {
+                puts "FAIL rules: $name: $problem"
+            }
+        }
+        expect_value "rules: deck comparison flags a minimum 1 nm off" \
+            [deck_agrees $deck via.4a 0.056] "56 nm is not the value of via.4a in the KLayout deck, 55"
+        expect_value "rules: deck comparison flags an unknown rule" \
+            [deck_agrees $deck via.99 0.170] "the KLayout deck states no value for via.99"
     }
 
     # the comparison itself: a minimum 1 nm off and an unknown rule must both disagree

@@ -1,0 +1,7 @@
+compressor table case: a deck without its table
+
+.control
+echo "wrong_outputs = 0"
+.endc
+
+.end

@@ -16,6 +16,7 @@ because the library is meant for yield.
 | emq_xnx2_1 | X = A ^ B, X_N = !(A ^ B), Fig. 3(c) | 9 | 15 | 18.768 |
 | emq_xnx2b_1 | as emq_xnx2_1, Fig. 3(b) | 10 | 17 | 21.270 |
 | emq_mux2_1 | Y = !(S ? A1 : A0), Fig. 6 with an output inverter | 8 | 14 | 17.517 |
+| emq_cmp42_1 | S, C and COUT of the 4:2 compressor, Fig. 2; two rows high | 46 | 44 | 110.106 |
 
 Areas are sign-off's CELL.area_um2 from `signoff run signoff/emq.toml`. The rest of the
 library, the QA kit, the characteriser, the block and the study are listed, one row each,
@@ -48,8 +49,9 @@ none has a stand-in.
 
 | folder | contents |
 |---|---|
-| template/ | rule table, frame, device chains and their placer, routing procedures, pins, cell build |
+| template/ | rule table, frame, device chains and their placer, routing procedures, the paper's modules, the top-cell router of compound cells, pins, cell build |
 | cells/NAME/ | layout source, CDL schematic, functional Verilog, committed LEF |
 | signoff/ | emq.toml, the locked emq.limits.toml, and pending |
+| benches/ | the specification's ngspice benches |
 | tests/ | unit tests (`make test`), cases/ (test inputs we write), faults/ (planted patches) |
-| doc/ | template.rst, qa_kit.rst, design_review.rst |
+| doc/ | template.rst, qa_kit.rst, design_review.rst, study.md |
