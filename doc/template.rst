@@ -271,7 +271,7 @@ order of nets in its source, allows 20 retries and uses 12, which its build prin
 between two pieces of one net, and ``emq::route_check`` then holds every pair of nets on
 a layer to the adopted spacing and stops the build on any fault.
 
-The search is slow in Tcl: emq_cmp42_1 takes about 9 minutes of one core to build, most
+The search is slow in Tcl: emq_cmp42_1 takes about 7 minutes of one core to build, most
 of it in the 12 retries. The routing uses met2 and met3, which the kit's hd cells leave
 to the router, so the LEF carries met2 and met3 obstructions over most of the cell.
 
