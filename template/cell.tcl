@@ -201,8 +201,6 @@ proc emq::compound_top {places spots {outputs {}}} {
 proc emq::compound_end {} {
     variable compound
     variable schematic
-    variable frame
-    variable width
     if {[llength $schematic(undrawn)] > 0} {
         error "compound: no tile holds the schematic devices [device_names $schematic(undrawn)]"
     }
@@ -212,19 +210,7 @@ proc emq::compound_end {} {
         error "compound: wiring between tiles breaks the rule table: [join $faults {; }]"
     }
     set name [dict get $compound name]
-    set height $frame(height)
-    set half [expr {$frame(rail_m1) / 2.0}]
-    set top [expr {2.0 * $height}]
-    label_port VGND metal1 0 -$half $width $half inout ground abutment
-    label_port VGND metal1 0 [expr {$top - $half}] $width [expr {$top + $half}] inout ground abutment
-    label_port VPWR metal1 0 [expr {$height - $half}] $width [expr {$height + $half}] inout power abutment
-    set x [track 0]
-    set reach [expr {[rule mcon.size] / 2.0}]
-    paint nwell [expr {$x - $reach}] [expr {$height - $reach}] [expr {$x + $reach}] [expr {$height + $reach}]
-    label_port VPB nwell [expr {$x - $reach}] [expr {$height - $reach}] [expr {$x + $reach}] [expr {$height + $reach}] inout power
-    paint pwell [expr {$x - $reach}] -$reach [expr {$x + $reach}] $reach
-    label_port VNB pwell [expr {$x - $reach}] -$reach [expr {$x + $reach}] $reach inout ground
-
+    power_pins 2
     cell_write $name [dict get $compound tiles]
     drc_report $name
 }

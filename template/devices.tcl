@@ -175,13 +175,13 @@ proc emq::contact_span {type} {
 # between the channel and the PMOS landings (s_n)
 proc emq::port_y {level} {
     variable y
-    set via_half [expr {[rule via.size] / 2.0 + [rule m1.via_side]}]
+    set via_half [lindex [pair_landing via m1] 1]
     set mcon_half [expr {[rule mcon.size] / 2.0 + [rule m1.mcon_side]}]
     switch -- $level {
         n {return [lindex [span [list [contact_y n] [expr {$y(vgnd_m1_top) + [rule m1.space] + $via_half}]]] 1]}
         p {return [lindex [span [list [contact_y p] [expr {$y(vpwr_m1_bottom) - [rule m1.space] - $via_half}]]] 0]}
         s_n {
-            set m2_half [expr {[rule via.size] / 2.0 + [rule m2.via_side]}]
+            set m2_half [lindex [pair_landing via m2] 1]
             return [lindex [span [list [expr {[contact_y p] - $mcon_half - [rule m1.space] - $via_half}] \
                 [expr {[port_y p] - 2.0 * $m2_half - [rule m2.space]}]]] 0]
         }
@@ -373,15 +373,24 @@ proc emq::m1_path {points} {
 }
 
 proc emq::path {layer wire points} {
+    foreach box [path_boxes $wire $points] {
+        paint $layer {*}$box
+    }
+}
+
+# the rectangles of such a path, {x1 y1 x2 y2} each
+proc emq::path_boxes {wire points} {
     set half [expr {$wire / 2.0}]
+    set boxes {}
     foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
         if {$x2 eq ""} {
             break
         }
         lassign [span [list $x1 $x2]] left right
         lassign [span [list $y1 $y2]] bottom top
-        paint $layer [expr {$left - $half}] [expr {$bottom - $half}] [expr {$right + $half}] [expr {$top + $half}]
+        lappend boxes [list [expr {$left - $half}] [expr {$bottom - $half}] [expr {$right + $half}] [expr {$top + $half}]]
     }
+    return $boxes
 }
 
 # li from the PMOS contact at x down through the channel into the pad row
@@ -405,29 +414,40 @@ proc emq::channel_wire {x1 x2} {
 # two via1 cuts centred at (x, y0), side by side along x (h) or stacked along y (v),
 # with their met1 and met2 landings
 proc emq::via_pair {x y0 {direction h}} {
-    cut_stack via1 metal1 metal2 [rule via.size] [rule via.space] \
-        [rule m1.via_side] [rule m1.via_end] [rule m2.via_side] [rule m2.via_end] \
-        [rule_minimum m1.via_side] $x $y0 $direction
+    cut_stack via $x $y0 $direction
 }
 
 # two via2 cuts, as via_pair, with their met2 and met3 landings
 proc emq::via2_pair {x y0 {direction h}} {
-    cut_stack via2 metal2 metal3 [rule via2.size] [rule via2.space] \
-        [rule m2.via2_side] [rule m2.via2_end] [rule m3.via2_side] [rule m3.via2_side] \
-        [rule_minimum m2.via2_side] $x $y0 $direction
+    cut_stack via2 $x $y0 $direction
+}
+
+# Half length along and half width across a via pair of the via layer VIA (via or
+# via2) of its landing on METAL (m1, m2 or m3). met3 keeps one enclosure all round.
+proc emq::pair_landing {via metal} {
+    set names [dict create via,m1 {m1.via_side m1.via_end} via,m2 {m2.via_side m2.via_end} \
+        via2,m2 {m2.via2_side m2.via2_end} via2,m3 {m3.via2_side m3.via2_side}]
+    if {![dict exists $names $via,$metal]} {
+        error "pair_landing: $via has no landing on $metal"
+    }
+    lassign [dict get $names $via,$metal] side end
+    set cut [rule $via.size]
+    return [list [expr {$cut + [rule $via.space] / 2.0 + [rule $end]}] [expr {$cut / 2.0 + [rule $side]}]]
 }
 
 # Magic draws a via cut as its lower metal's least overlap (0.26 square for a 0.15
-# via1 cut), so each cut is painted BOX beyond the cut on every side.
-proc emq::cut_stack {layer lower upper cut space lower_side lower_end upper_side upper_end box x y0 direction} {
+# via1 cut), so each cut is painted that far beyond the cut on every side.
+proc emq::cut_stack {via x y0 direction} {
     if {$direction ni {h v}} {
         error "cut_stack: direction must be h or v, found '$direction'"
     }
-    set inner [expr {$space / 2.0 + $cut / 2.0}]
-    set along [expr {$inner + $cut / 2.0}]
-    foreach {metal side end} [list $lower $lower_side $lower_end $upper $upper_side $upper_end] {
-        set long [expr {$along + $end}]
-        set short [expr {$cut / 2.0 + $side}]
+    lassign [dict get {via {via1 metal1 metal2 m1 m2} via2 {via2 metal2 metal3 m2 m3}} $via] \
+        layer lower upper lower_key upper_key
+    set cut [rule $via.size]
+    set inner [expr {[rule $via.space] / 2.0 + $cut / 2.0}]
+    set box [rule_minimum $lower_key.${via}_side]
+    foreach metal [list $lower $upper] key [list $lower_key $upper_key] {
+        lassign [pair_landing $via $key] long short
         if {$direction eq "h"} {
             paint $metal [expr {$x - $long}] [expr {$y0 - $short}] [expr {$x + $long}] [expr {$y0 + $short}]
         } else {

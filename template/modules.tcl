@@ -193,7 +193,7 @@ proc emq::xor3c_spots {nets places xh with_b} {
     set X_N [dict get $nets X_N]
     set A [dict get $nets A]
     set B [dict get $nets B]
-    set via_along [expr {[emq::rule via.size] + [emq::rule via.space] / 2.0 + [emq::rule m1.via_end]}]
+    set via_along [lindex [emq::pair_landing via m1] 0]
     set low [expr {[dict get $places x_bar] + $via_along}]
     set high [expr {[emq::node_x n $X] - $via_along}]
     if {$xh < $low - 1e-6 || $xh > $high + 1e-6} {

@@ -44,20 +44,25 @@ proc emq::pin_m1 {name x y0 class} {
     pin $name $x $y0 $class metal1
 }
 
-# rails on met1, wells as the kit labels them
-proc emq::power_pins {} {
+# rails on met1, VGND and VPWR in turn up a cell ROWS high, wells as the kit labels them
+proc emq::power_pins {{rows 1}} {
     variable frame
     variable width
     set half [expr {$frame(rail_m1) / 2.0}]
-    set top $frame(height)
-    label_port VGND metal1 0 -$half $width $half inout ground abutment
-    label_port VPWR metal1 0 [expr {$top - $half}] $width [expr {$top + $half}] inout power abutment
+    foreach {net class} {VGND ground VPWR power} first {0 1} {
+        for {set k $first} {$k <= $rows} {incr k 2} {
+            set rail [expr {$k * $frame(height)}]
+            label_port $net metal1 0 [expr {$rail - $half}] $width [expr {$rail + $half}] inout $class abutment
+        }
+    }
 
+    # The well labels need their well under them in the cell itself; a compound cell's
+    # top cell has none, since its wells are the tiles'.
     set x [track 0]
     set reach [expr {[rule mcon.size] / 2.0}]
+    set top $frame(height)
+    paint nwell [expr {$x - $reach}] [expr {$top - $reach}] [expr {$x + $reach}] [expr {$top + $reach}]
     label_port VPB nwell [expr {$x - $reach}] [expr {$top - $reach}] [expr {$x + $reach}] [expr {$top + $reach}] inout power
-
-    # the substrate label needs a pwell tile under it, as in the kit's cells
     paint pwell [expr {$x - $reach}] -$reach [expr {$x + $reach}] $reach
     label_port VNB pwell [expr {$x - $reach}] -$reach [expr {$x + $reach}] $reach inout ground
 }

@@ -35,27 +35,16 @@ proc emq::layer_rules {layer} {
 # pieces of a wire of minimum width through the points x1 y1 x2 y2 ...
 proc emq::wire_pieces {net layer points} {
     lassign [layer_rules $layer] key_width
-    set half [expr {[rule $key_width] / 2.0}]
     set result {}
-    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
-        if {$x2 eq ""} {
-            break
-        }
-        lassign [span [list $x1 $x2]] left right
-        lassign [span [list $y1 $y2]] bottom top
-        lappend result [list $net $layer [expr {$left - $half}] [expr {$bottom - $half}] \
-            [expr {$right + $half}] [expr {$top + $half}] route]
+    foreach box [path_boxes [rule $key_width] $points] {
+        lappend result [list $net $layer {*}$box route]
     }
     return $result
 }
 
 # half sizes of a via2 pair's landings along and across the pair, by layer
 proc emq::jump_halves {} {
-    set along [expr {[rule via2.size] + [rule via2.space] / 2.0}]
-    set across [expr {[rule via2.size] / 2.0}]
-    return [dict create \
-        metal2 [list [expr {$along + [rule m2.via2_end]}] [expr {$across + [rule m2.via2_side]}]] \
-        metal3 [list [expr {$along + [rule m3.via2_side]}] [expr {$across + [rule m3.via2_side]}]]]
+    return [dict create metal2 [pair_landing via2 m2] metal3 [pair_landing via2 m3]]
 }
 
 # pieces of the two landings of a via2 pair at (x, y0), h or v
@@ -74,8 +63,7 @@ proc emq::jump_pieces {net x y0 direction} {
 
 # the met2 landings of the tiles' ports, as rectangles by net
 proc emq::port_rectangles {terminals} {
-    set along [expr {[rule via.size] + [rule via.space] / 2.0 + [rule m2.via_end]}]
-    set short [expr {[rule via.size] / 2.0 + [rule m2.via_side]}]
+    lassign [pair_landing via m2] along short
     set result [dict create]
     dict for {net spots} $terminals {
         foreach spot $spots {
