@@ -7,11 +7,19 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF ?= signoff
 TEMPLATE := $(wildcard template/*.tcl)
+CHARACTERISER := $(wildcard char/*.tcl) char/run.sh
+SPEC := signoff/emq.limits.toml
+CORNERS := tt ss
+LIBRARY_tt := emq_tt_025C_1v80
+LIBRARY_ss := emq_ss_100C_1v60
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
+NETLISTS := $(CELLS:%=$(BUILD)/extracted/%.spice)
+LIBERTY := $(foreach corner,$(CORNERS),$(BUILD)/lib/$(LIBRARY_$(corner)).lib)
+MODELS := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all layout lef views test check signoff extract clean
+.PHONY: all layout lef char verilog views test check signoff extract clean
 
 all: layout lef
 
@@ -31,12 +39,46 @@ $(BUILD)/gds/$(1).gds $(BUILD)/lef/$(1).lef &: cells/$(1)/$(1).tcl $(TEMPLATE)
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
 
-# committed copies of the generated views; run after a change, never in CI
-views: $(LEF)
-	@for cell in $(CELLS); do cp $(BUILD)/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+extract: $(NETLISTS)
 
-extract: layout
-	$(SIGNOFF) extract signoff/emq.toml $(CELLS)
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds
+	$(SIGNOFF) extract signoff/emq.toml $* > $(BUILD)/log/$*.extract.log 2>&1 \
+		|| { cat $(BUILD)/log/$*.extract.log; exit 1; }
+
+# One deck per corner, cell and input pin, and one for the cell's states, each run by
+# one ngspice in its own folder; make -j runs them side by side.
+define deck_rule
+$(BUILD)/char/$(1)/$(2)/$(3)/result.txt: $(BUILD)/extracted/$(2).spice $(CHARACTERISER) $(SPEC)
+	@tclsh char/char.tcl deck $(SPEC) $(1) $(2) $(3) $(BUILD)/char/$(1)/$(2)/$(3)/deck.sp
+	@PDK_ROOT=$(PDK_ROOT) char/run.sh $(BUILD)/char/$(1)/$(2)/$(3)
+endef
+$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(foreach part,$(shell tclsh char/char.tcl parts $(cell)),\
+	$(eval $(call deck_rule,$(corner),$(cell),$(part))))))
+
+results = $(foreach cell,$(CELLS),$(foreach part,$(shell tclsh char/char.tcl parts $(cell)),\
+	$(BUILD)/char/$(1)/$(cell)/$(part)/result.txt))
+
+define liberty_rule
+$(BUILD)/lib/$(LIBRARY_$(1)).lib: $(call results,$(1)) $(LEF)
+	tclsh char/char.tcl liberty $(SPEC) $(1) $(BUILD)/char/$(1) $$@
+endef
+$(foreach corner,$(CORNERS),$(eval $(call liberty_rule,$(corner))))
+
+char: $(LIBERTY)
+
+define verilog_rule
+$(BUILD)/verilog/$(1).v: cells/$(1)/$(1).functional.v $(BUILD)/lib/$(LIBRARY_tt).lib $(CHARACTERISER)
+	tclsh char/char.tcl verilog $(1) $(BUILD)/lib/$(LIBRARY_tt).lib $$@
+endef
+$(foreach cell,$(CELLS),$(eval $(call verilog_rule,$(cell))))
+
+verilog: $(MODELS)
+
+# committed copies of the generated views; run after a change, never in CI
+views: $(LEF) $(LIBERTY) $(MODELS)
+	@for cell in $(CELLS); do cp $(BUILD)/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+	@for cell in $(CELLS); do cp $(BUILD)/verilog/$$cell.v cells/$$cell/$$cell.v; done
+	@mkdir -p lib && cp $(LIBERTY) lib/
 
 test:
 	@bash tests/run
@@ -44,12 +86,16 @@ test:
 signoff: layout
 	$(SIGNOFF) run signoff/emq.toml
 
-# what CI runs; each stage prints its wall time
+# What CI runs; each stage prints its wall time. Characterisation starts as each cell's
+# layout is extracted, so it shares the layout stage.
 check:
 	@start=$$(date +%s); $(MAKE) --no-print-directory test; \
 	echo "emq: stage test took $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory layout lef; \
-	echo "emq: stage layout and LEF took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory layout lef char verilog; \
+	echo "emq: stage layout, LEF and characterisation took $$(( $$(date +%s) - start )) s"
+	@awk '{ cpu += $$3 + $$4; decks++; if (decks == 1 || $$1 < first) first = $$1; if ($$2 > last) last = $$2 } \
+	END { printf "emq: characterisation took %.0f core-seconds in %d decks, %.0f s from the first deck to the last\n", \
+	cpu, decks, last - first }' $(BUILD)/char/*/*/*/cpu.txt
 	@start=$$(date +%s); $(SIGNOFF) run signoff/emq.toml; status=$$?; \
 	echo "emq: stage sign-off took $$(( $$(date +%s) - start )) s"; exit $$status
 

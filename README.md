@@ -18,18 +18,21 @@ because the library is meant for yield.
 | emq_mux2_1 | Y = !(S ? A1 : A0), Fig. 6 with an output inverter | 8 | 14 | 17.517 |
 | emq_cmp42_1 | S, C and COUT of the 4:2 compressor, Fig. 2; two rows high | 46 | 44 | 110.106 |
 
-Areas are sign-off's CELL.area_um2 from `signoff run signoff/emq.toml`. The rest of the
-library, the QA kit, the characteriser, the block and the study are listed, one row each,
-in `signoff/pending`.
+Areas are sign-off's CELL.area_um2 from `signoff run signoff/emq.toml`. Each cell has
+Liberty at tt (1.80 V, 25 C) and ss (1.60 V, 100 C) in `lib/`, from our own ngspice runs
+on its extracted netlist, and a Verilog model with specify delays in `cells/NAME/NAME.v`
+(doc/characterisation.rst). The rest of the library, the QA kit and the block are listed,
+one row each, in `signoff/pending`.
 
 ## Use on a fresh machine
 
     make          # builds our cells: layout, GDS and LEF under build/ (the QA kit joins once written)
-    make check    # unit tests, the build and the whole sign-off; what CI runs
+    make check    # unit tests, the build, characterisation and the whole sign-off; what CI runs
 
-`make views` copies the LEF just built to `cells/NAME/NAME.lef` after a layout change. CI
-never runs it, and sign-off's rebuilt check holds the committed copies equal to a fresh
-build.
+`make char` characterises the cells into `build/lib/`, and `make verilog` writes the
+models into `build/verilog/`. `make views` copies the LEF, Liberty and Verilog just built
+to their committed places after a change. CI never runs it, and sign-off's rebuilt check
+holds the committed copies equal to a fresh build.
 
 ## Tools
 
@@ -39,10 +42,11 @@ of the library are missing the run ends SIGNOFF OPEN, and every open item stands
 `signoff/pending` with its reason. `signoff/emq.limits.toml` is the specification's
 locked part, kept equal to the lock with `rsync -rl --exclude pending ../shared/lock/ .`.
 
-The build uses Magic with the kit's sky130A tech file, and the tests use tclsh and
-KLayout's Python module (`$PYTHON_EXE`). Sign-off runs netgen, ngspice, OpenSTA and
-KLayout itself. Yosys and OpenROAD with ORFS on the sky130hd platform are for the block,
-which is not built yet. Every package that the requirements name is installed here, so
+The build uses Magic with the kit's sky130A tech file, the characteriser tclsh, ngspice
+and `signoff extract`, and the tests tclsh, ngspice, Icarus Verilog and KLayout's Python
+module (`$PYTHON_EXE`). Sign-off runs netgen, ngspice, OpenSTA and KLayout itself. Yosys
+and OpenROAD with ORFS on the sky130hd platform are for the block, which is not built
+yet. Every package that the requirements name is installed here, so
 none has a stand-in.
 
 ## Layout
@@ -50,8 +54,10 @@ none has a stand-in.
 | folder | contents |
 |---|---|
 | template/ | rule table, frame, device chains and their placer, routing procedures, the paper's modules, the top-cell router of compound cells, pins, cell build |
-| cells/NAME/ | layout source, CDL schematic, functional Verilog, committed LEF |
+| cells/NAME/ | layout source, CDL schematic, functional Verilog, committed LEF and Verilog model |
+| char/ | characteriser: decks, results reader, Liberty and specify writers |
+| lib/ | committed Liberty, one file per corner |
 | signoff/ | emq.toml, the locked emq.limits.toml, and pending |
 | benches/ | the specification's ngspice benches |
 | tests/ | unit tests (`make test`), cases/ (test inputs we write), faults/ (planted patches) |
-| doc/ | template.rst, qa_kit.rst, design_review.rst, study.md |
+| doc/ | template.rst, characterisation.rst, qa_kit.rst, design_review.rst, study.md |
