@@ -134,6 +134,25 @@ mux_results $work/unsettled 00 [expr {0.949 * 1.8}]
 expect_error "settling: an output at 94.9% of the supply stops the characteriser" \
     {char::group_tables test_mux $tt $work/unsettled Y A0 negative $sides} "*did not settle*"
 
+# Largest pin capacitance over the side states, the largest charge listed first and then
+# last: 9 fC at 1.8 V is 5 fF.
+proc charge_results {folder first last} {
+    set lines {}
+    foreach state [char::states {A0 A1 S}] {
+        lappend lines "emq point [char::state_code $state] leakage" "emq value current -1e-12"
+    }
+    foreach code {00 01 10 11} charge [list $first 1.8e-15 1.8e-15 $last] {
+        lappend lines "emq point $code A0" "emq value charge_rise -$charge" "emq value charge_fall $charge"
+    }
+    lappend lines "emq done"
+    write $folder/states/result.txt [join $lines \n]\n
+}
+foreach {first last label} {9e-15 3.6e-15 first 3.6e-15 9e-15 last} {
+    charge_results $work/charge_$label $first $last
+    expect_near "pin capacitance: the largest charge, listed $label, gives the rise capacitance" \
+        [lindex [char::pin_capacitance test_mux $tt $work/charge_$label A0] 0] 0.005 1e-9
+}
+
 # Energy of one window, by hand: 100 fC from the supply at 1.8 V with no leakage, and one
 # output rising into 50 fF (90 fC), leaves 10 fC, or 18 fJ. With 40 fC from the supply,
 # under half the load's charge, an input charged the load and all 72 fJ stay.
@@ -191,3 +210,32 @@ expect_error "specify: a Liberty group that is never closed stops the parser" \
     {char::parse_liberty [read [open $work/open.lib]]} "*never closed*"
 
 file delete -force $work
+
+# Limits in the committed Liberty: every output's max_capacitance is the largest load of
+# its tables and every input's max_transition the largest input transition.
+foreach corner {emq_tt_025C_1v80 emq_ss_100C_1v60} {
+    set handle [open [file join $test_root lib $corner.lib]]
+    set text [read $handle]
+    close $handle
+    set outputs [regexp -all -inline {max_capacitance : ([0-9.e-]+);} $text]
+    set inputs [regexp -all -inline {max_transition : ([0-9.e-]+);} $text]
+    set loads [lsort -unique [regexp -all -inline {index_2\("[^"]*"\)} $text]]
+    set slews [lsort -unique [regexp -all -inline {index_1\("[^"]*"\)} $text]]
+    set largest_load [string trim [lindex [split [lindex $loads 0] ,] end] {")}]
+    set largest_slew [string trim [lindex [split [lindex $slews 0] ,] end] {")}]
+    set wrong {}
+    foreach {line value} $outputs {
+        if {$value != $largest_load} {
+            lappend wrong "max_capacitance $value"
+        }
+    }
+    foreach {line value} $inputs {
+        if {$value != $largest_slew} {
+            lappend wrong "max_transition $value"
+        }
+    }
+    expect_value "limits: $corner has one load grid and one transition grid" \
+        [list [llength $loads] [llength $slews]] {1 1}
+    expect_value "limits: $corner puts max_capacitance and max_transition at the ends of its grid" \
+        [list [expr {[llength $outputs] > 0 && [llength $inputs] > 0}] $wrong] {1 {}}
+}
