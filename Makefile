@@ -3,6 +3,7 @@
 CELLS := emq_xnx2_1 emq_xnx2b_1 emq_mux2_1 emq_cmp42_1
 BUILD := build
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF ?= signoff
@@ -50,7 +51,7 @@ $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds
 define deck_rule
 $(BUILD)/char/$(1)/$(2)/$(3)/result.txt: $(BUILD)/extracted/$(2).spice $(CHARACTERISER) $(SPEC)
 	@tclsh char/char.tcl deck $(SPEC) $(1) $(2) $(3) $(BUILD)/char/$(1)/$(2)/$(3)/deck.sp
-	@PDK_ROOT=$(PDK_ROOT) char/run.sh $(BUILD)/char/$(1)/$(2)/$(3)
+	@char/run.sh $(BUILD)/char/$(1)/$(2)/$(3)
 endef
 $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(foreach part,$(shell tclsh char/char.tcl parts $(cell)),\
 	$(eval $(call deck_rule,$(corner),$(cell),$(part))))))

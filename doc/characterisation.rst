@@ -134,8 +134,18 @@ from ``make char`` at the commit that adds this document.
 Budget
 ------
 
-The decks of both corners take about 1,860 core-seconds, 1,700 of them for emq_cmp42_1,
-whose ten decks hold 400 transients each (5 inputs, 16 side states, 25 grid points). On
-8 cores the stage takes about 5.5 minutes, and on 2 cores about 16. ``make check`` starts
-a cell's decks as soon as its layout is extracted, and prints the core-seconds, the
-number of decks and the span from the first deck to the last.
+The decks of both corners take 1,750 to 2,040 core-seconds, about 1,700 of them for
+emq_cmp42_1, whose ten decks hold 400 transients each (5 inputs, 16 side states, 25 grid
+points). ``make check`` starts a cell's decks as soon as its layout is extracted, and
+prints the core-seconds, the number of decks and the span from the first deck to the
+last. emq_cmp42_1's decks wait for its layout, the longest single job of the build.
+
+=======  =====================  ===============  ==========================
+cores    layout, LEF and decks  core-seconds     whole CI (``.ci/run``)
+=======  =====================  ===============  ==========================
+8        590 s                  1,747            709 s
+2        1,314 s                2,039            1,595 s
+=======  =====================  ===============  ==========================
+
+The 8-core row is ``CI=true bash .ci/run`` on a clean clone of commit fc7fa88, and the
+2-core row the same on commit 6527bdd, pinned to two cores with ``taskset -c 0,1``.
