@@ -53,11 +53,11 @@ $(BUILD)/char/$(1)/$(2)/$(3)/result.txt: $(BUILD)/extracted/$(2).spice $(CHARACT
 	@tclsh char/char.tcl deck $(SPEC) $(1) $(2) $(3) $(BUILD)/char/$(1)/$(2)/$(3)/deck.sp
 	@char/run.sh $(BUILD)/char/$(1)/$(2)/$(3)
 endef
-$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(foreach part,$(shell tclsh char/char.tcl parts $(cell)),\
+$(foreach cell,$(CELLS),$(eval PARTS_$(cell) := $(shell tclsh char/char.tcl parts $(cell))))
+$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(foreach part,$(PARTS_$(cell)),\
 	$(eval $(call deck_rule,$(corner),$(cell),$(part))))))
 
-results = $(foreach cell,$(CELLS),$(foreach part,$(shell tclsh char/char.tcl parts $(cell)),\
-	$(BUILD)/char/$(1)/$(cell)/$(part)/result.txt))
+results = $(foreach cell,$(CELLS),$(foreach part,$(PARTS_$(cell)),$(BUILD)/char/$(1)/$(cell)/$(part)/result.txt))
 
 define liberty_rule
 $(BUILD)/lib/$(LIBRARY_$(1)).lib: $(call results,$(1)) $(LEF)

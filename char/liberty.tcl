@@ -33,13 +33,14 @@ proc char::lef_area {path name} {
     return [expr {$width * $height}]
 }
 
-# Arcs grouped by output, related pin and sense, each with the side states that give it
+# Arcs grouped by output, related pin and sense: each side state that gives the group,
+# with every output that follows the pin in that state
 proc char::arc_groups {cell} {
     set groups {}
     foreach arc [side_states [dict get $cell inputs] [dict get $cell outputs]] {
         lassign $arc pin side outputs
         dict for {output sense} $outputs {
-            dict lappend groups [list $output $pin $sense] $side
+            dict lappend groups [list $output $pin $sense] [list $side $outputs]
         }
     }
     return $groups
@@ -81,7 +82,8 @@ proc char::window_energy {results point edge times corner outputs load leakage p
 
 # Tables of one group: for each grid point, the slowest side state's delay and its
 # transition, and the mean energy over the side states, for each way the output goes.
-proc char::group_tables {name corner folder output pin sense sides} {
+# Each member of the group is a side state and the outputs that move in it.
+proc char::group_tables {name corner folder output pin sense members} {
     variable slews
     variable loads
     set cell [cell $name]
@@ -109,7 +111,8 @@ proc char::group_tables {name corner folder output pin sense sides} {
                 set slowest -1
                 set transition 0
                 set energy 0
-                foreach side $sides {
+                foreach member $members {
+                    lassign $member side outputs
                     set point [list [state_code $side] $slew $load]
                     set level [value $results $point level_$key $path]
                     if {($going eq "rise" && $level < 0.95 * $vdd) || ($going eq "fall" && $level > 0.05 * $vdd)} {
@@ -120,14 +123,13 @@ proc char::group_tables {name corner folder output pin sense sides} {
                         set slowest $delay
                         set transition [expr {[value $results $point slew_$key $path] * 1e9}]
                     }
-                    set outputs [moved_outputs $cell $pin $side]
                     set after [dict merge $side [list $pin [expr {$edge eq "rise"}]]]
                     set leakage [expr {[dict get $leakages [state_key $inputs $after]] * 1e-9}]
                     set energy [expr {$energy + [window_energy $results $point $edge $times $corner $outputs $load $leakage $path]}]
                 }
                 lappend delay_row $slowest
                 lappend transition_row $transition
-                lappend energy_row [expr {$energy / [llength $sides]}]
+                lappend energy_row [expr {$energy / [llength $members]}]
             }
             lappend delays $delay_row
             lappend transitions $transition_row
@@ -147,22 +149,6 @@ proc char::cached_results {path} {
     return [dict get $results_read $path]
 }
 
-# the outputs that follow a pin in one side state, with their senses
-proc char::moved_outputs {cell pin side} {
-    variable arcs_found
-    set key [list [dict get $cell inputs] [dict get $cell outputs]]
-    if {![info exists arcs_found] || ![dict exists $arcs_found $key]} {
-        dict set arcs_found $key [side_states {*}$key]
-    }
-    foreach arc [dict get $arcs_found $key] {
-        lassign $arc arc_pin arc_side outputs
-        if {$arc_pin eq $pin && $arc_side eq $side} {
-            return $outputs
-        }
-    }
-    return {}
-}
-
 proc char::table_lines {indent group template rows} {
     variable slews
     variable loads
@@ -178,11 +164,11 @@ proc char::table_lines {indent group template rows} {
     return $lines
 }
 
-# condition of a list of side states
-proc char::when {sides} {
+# condition of a group's side states
+proc char::when {members} {
     set terms {}
-    foreach side $sides {
-        lappend terms [condition $side]
+    foreach member $members {
+        lappend terms [condition [lindex $member 0]]
     }
     return [join $terms " | "]
 }
@@ -276,13 +262,13 @@ proc char::cell_lines {name corner folder} {
             "            function : \"$function\";" \
             "            max_capacitance : [lindex $loads end];" \
             "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";"
-        dict for {key sides} $groups {
+        dict for {key members} $groups {
             lassign $key group_output pin sense
             if {$group_output ne $output} {
                 continue
             }
-            set tables [group_tables $name $corner $folder $output $pin $sense $sides]
-            set condition [when $sides]
+            set tables [group_tables $name $corner $folder $output $pin $sense $members]
+            set condition [when $members]
             lappend lines "            timing () \{" "                related_pin : \"$pin\";" \
                 "                timing_sense : \"${sense}_unate\";" "                timing_type : \"combinational\";" \
                 "                when : \"$condition\";"

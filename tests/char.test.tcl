@@ -115,11 +115,11 @@ proc mux_results {folder slower level} {
     lappend lines "emq done"
     write $folder/states/result.txt [join $lines \n]\n
 }
-set sides {{A1 0 S 0} {A1 1 S 0}}
+set members {{{A1 0 S 0} {Y negative}} {{A1 1 S 0} {Y negative}}}
 foreach {slower label} {00 first 10 second} {
     set folder $work/slowest_$slower
     mux_results $folder $slower 1.8
-    set tables [char::group_tables test_mux $tt $folder Y A0 negative $sides]
+    set tables [char::group_tables test_mux $tt $folder Y A0 negative $members]
     expect_near "slowest side state: the slower state listed $label gives the delay" \
         [lindex [dict get $tables rise delay] 2 2] 0.3 1e-9
     expect_near "slowest side state: the slower state listed $label gives its transition" \
@@ -129,10 +129,10 @@ foreach {slower label} {00 first 10 second} {
 # an output that ends its window short of the rail
 mux_results $work/settled 00 [expr {0.951 * 1.8}]
 expect_ok "settling: an output at 95.1% of the supply is taken" \
-    {char::group_tables test_mux $tt $work/settled Y A0 negative $sides}
+    {char::group_tables test_mux $tt $work/settled Y A0 negative $members}
 mux_results $work/unsettled 00 [expr {0.949 * 1.8}]
 expect_error "settling: an output at 94.9% of the supply stops the characteriser" \
-    {char::group_tables test_mux $tt $work/unsettled Y A0 negative $sides} "*did not settle*"
+    {char::group_tables test_mux $tt $work/unsettled Y A0 negative $members} "*did not settle*"
 
 # Largest pin capacitance over the side states, the largest charge listed first and then
 # last: 9 fC at 1.8 V is 5 fF.
@@ -153,7 +153,7 @@ foreach {first last label} {9e-15 3.6e-15 first 3.6e-15 9e-15 last} {
         [lindex [char::pin_capacitance test_mux $tt $work/charge_$label A0] 0] 0.005 1e-9
 }
 
-# Energy of one window, by hand: 100 fC from the supply at 1.8 V with no leakage, and one
+# Energy of one window, in closed form: 100 fC from the supply at 1.8 V with no leakage, and one
 # output rising into 50 fF (90 fC), leaves 10 fC, or 18 fJ. With 40 fC from the supply,
 # under half the load's charge, an input charged the load and all 72 fJ stay.
 set times {ramp 0.1 rise 0.1 fall 2.0 stop 4.0}

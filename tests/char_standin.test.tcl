@@ -1,4 +1,4 @@
-# characteriser end to end in ngspice, on stand-in cells whose figures are known by hand
+# characteriser end to end in ngspice, on stand-in cells whose figures follow from closed forms
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $test_root char char.tcl]
 set cases [file join $test_root tests cases]
@@ -45,7 +45,7 @@ foreach part {A states} {
         exit 1
     }
 }
-set tables [char::group_tables standin_inv $tt $folder Y A negative {{}}]
+set tables [char::group_tables standin_inv $tt $folder Y A negative {{{} {Y negative}}}]
 
 # Delay and transition at 122.5 ps and 5.9 fF: an RC step from half the input swing, so
 # the delay is ln 2 R C and the 20 to 80% transition ln 4 R C, with R 20 kohm up and
@@ -80,11 +80,11 @@ set char::loads {0.0059}
 set folder $work/stuck
 run_deck $folder [file join $cases char_standin_stuck.spice] A
 expect_error "stand-in: a deck whose delay measure fails stops the characteriser" \
-    {char::group_tables standin_inv $tt $folder Y A negative {{}}} "*measure delay_y_* failed*"
+    {char::group_tables standin_inv $tt $folder Y A negative {{{} {Y negative}}}} "*measure delay_y_* failed*"
 set folder $work/slow
 run_deck $folder [file join $cases char_standin_slow.spice] A
 run_deck $folder [file join $cases char_standin_slow.spice] states
 expect_error "stand-in: an output that never settles stops the characteriser" \
-    {char::group_tables standin_inv $tt $folder Y A negative {{}}} "*did not settle*"
+    {char::group_tables standin_inv $tt $folder Y A negative {{{} {Y negative}}}} "*did not settle*"
 
 file delete -force $work

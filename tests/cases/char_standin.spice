@@ -1,4 +1,4 @@
-* Stand-in cell for the characteriser, with figures known by hand: the output is pulled up
+* Stand-in cell for the characteriser, whose figures follow from closed forms: the output is pulled up
 * through 20 kohm and down through 10 kohm by ideal switches at half the supply, an inner
 * 10 fF node follows the output, 1 Mohm sits across the supply while A is high, and the
 * input carries 3 fF.
