@@ -3,8 +3,8 @@ source [file join [file dirname [info script]] lib.tcl]
 source [file join $test_root char char.tcl]
 set cases [file join $test_root tests cases]
 set runner [file join $test_root char run.sh]
-set work [file join [pwd] [file tail [file tempfile scratch]]]
-file delete $scratch
+close [file tempfile work]
+file delete $work
 file mkdir $work
 
 if {![info exists env(PDK_ROOT)]} {
