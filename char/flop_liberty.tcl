@@ -367,15 +367,7 @@ proc char::flop_cell_lines {name corner folder} {
         lappend lines "            $key : \"$value\";"
     }
     lappend lines "        \}"
-    foreach {pg type bias} {VGND primary_ground VNB VNB pwell {} VPB nwell {} VPWR primary_power VPB} {
-        lappend lines "        pg_pin (\"$pg\") \{" "            pg_type : \"$type\";" "            voltage_name : \"$pg\";"
-        if {$bias ne ""} {
-            lappend lines "            related_bias_pin : \"$bias\";"
-        } else {
-            lappend lines "            physical_connection : \"device_layer\";"
-        }
-        lappend lines "        \}"
-    }
+    lappend lines {*}[supply_pin_lines]
 
     set edge_tables {}
     foreach pin [concat $clock [dict keys $controls]] {

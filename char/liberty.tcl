@@ -19,6 +19,21 @@ proc char::library_name {corner} {
     return [file rootname [file tail [lindex [dict get $corner lib] 0]]]
 }
 
+# pg_pin groups of the four supplies, as the kit's hd cells have them
+proc char::supply_pin_lines {} {
+    set lines {}
+    foreach {pg type bias} {VGND primary_ground VNB VNB pwell {} VPB nwell {} VPWR primary_power VPB} {
+        lappend lines "        pg_pin (\"$pg\") \{" "            pg_type : \"$type\";" "            voltage_name : \"$pg\";"
+        if {$bias ne ""} {
+            lappend lines "            related_bias_pin : \"$bias\";"
+        } else {
+            lappend lines "            physical_connection : \"device_layer\";"
+        }
+        lappend lines "        \}"
+    }
+    return $lines
+}
+
 # cell area from the SIZE line of its LEF
 proc char::lef_area {path name} {
     if {![file readable $path]} {
@@ -234,15 +249,7 @@ proc char::cell_lines {name corner folder} {
     }
 
     # supplies
-    foreach {pg type bias} {VGND primary_ground VNB VNB pwell {} VPB nwell {} VPWR primary_power VPB} {
-        lappend lines "        pg_pin (\"$pg\") \{" "            pg_type : \"$type\";" "            voltage_name : \"$pg\";"
-        if {$bias ne ""} {
-            lappend lines "            related_bias_pin : \"$bias\";"
-        } else {
-            lappend lines "            physical_connection : \"device_layer\";"
-        }
-        lappend lines "        \}"
-    }
+    lappend lines {*}[supply_pin_lines]
 
     # inputs
     foreach pin [dict get $cell inputs] {

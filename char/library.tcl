@@ -70,20 +70,21 @@ namespace eval char {
     # The criterion of every constraint search: the outputs settle within 10% of their
     # rails, an output that stays never strays 10% from its rail, one that moves crosses
     # half the supply once, and each moving output's delay from its edge is under 1% above
-    # the reference run's, in which the edges are far apart. Sign-off's arcs check reported
-    # a cell as disturbed by exactly this in our runs on the kit's dfbbp_1.
+    # the reference run's, in which the edges are far apart. On one setup entry of the
+    # kit's dfbbp_1, sign-off's arcs check put the cell's failure between 205 and 250 ps,
+    # and this criterion puts it at 212 ps.
     variable pushout 0.01
     variable glitch 0.1
 
     # Each search runs a reference and both ends of its bracket, then scans the bracket in
     # 8 parts from the fail end and bisects the first part that ends working, 8 steps in
-    # all counting the scan as 3. Offsets are positive on the safe side. The pass end lies half the two ramps and a
-    # margin past coinciding edges, since the output's delay still feels the tail of a
-    # slow edge; the fail end lies 35% of the ramps and a margin short of them, which
-    # covers inputs that switch anywhere from 15% to 85% of the supply. A width's bracket
-    # runs from no pulse to 40% of its two ramps and a margin. The resolution, 2 ps and
-    # 3.4 ps for each ns of ramp, grows with the bracket, so that the steps reach it;
-    # margins and resolution stretch at the slow corner like the windows.
+    # all counting the scan as 3. Offsets are positive on the safe side. The pass end lies
+    # half the two ramps and a margin past coinciding edges, since the output's delay still
+    # feels the tail of a slow edge; the fail end lies 35% of the ramps and a margin short
+    # of them, which covers inputs that switch anywhere from 15% to 85% of the supply. A
+    # width's bracket runs from no pulse to 40% of its two ramps and a margin. The
+    # resolution, 2 ps and 3.4 ps for each ns of ramp, grows with the bracket, so that the
+    # steps reach it; margins and resolution stretch at the slow corner like the windows.
     variable search_steps 8
     variable search_scan 8
 

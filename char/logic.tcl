@@ -87,18 +87,24 @@ proc char::flop_pins {cell} {
     return $pins
 }
 
+# The states that the asynchronous pins asserted in one input state force, one for each
+proc char::asserted_forces {cell state} {
+    set forces {}
+    dict for {pin control} [dict get [flop_pins $cell] controls] {
+        if {[dict get $state $pin] == [dict get $control active]} {
+            lappend forces [dict get $control forces]
+        }
+    }
+    return $forces
+}
+
 # The state that the asynchronous pins force in one input state, or "" if they leave the
 # stored state alone. With both asserted, clear_preset_var1 decides.
 proc char::forced_state {cell state} {
-    set asserted {}
-    dict for {pin control} [dict get [flop_pins $cell] controls] {
-        if {[dict get $state $pin] == [dict get $control active]} {
-            lappend asserted [dict get $control forces]
-        }
-    }
-    switch -- [llength $asserted] {
+    set forces [asserted_forces $cell $state]
+    switch -- [llength $forces] {
         0 {return ""}
-        1 {return [lindex $asserted 0]}
+        1 {return [lindex $forces 0]}
         default {
             return [dict get {H 1 L 0} [dict get $cell flop clear_preset_var1]]
         }
@@ -139,16 +145,7 @@ proc char::flop_outputs {cell stored {state {}}} {
     return $levels
 }
 
-# true when an input state asserts every asynchronous pin, and there are two of them
+# true when an input state asserts both asynchronous pins
 proc char::both_asserted {cell state} {
-    set controls [dict get [flop_pins $cell] controls]
-    if {[dict size $controls] < 2} {
-        return 0
-    }
-    dict for {pin control} $controls {
-        if {[dict get $state $pin] != [dict get $control active]} {
-            return 0
-        }
-    }
-    return 1
+    return [expr {[llength [asserted_forces $cell $state]] >= 2}]
 }
