@@ -172,6 +172,7 @@ emq::mcon_pair $qn_p $p_y
 emq::mcon_pair $qn_n $n_y
 emq::m1_path [list $qn_p $p_y $qn_p $n_y $qn_n $n_y]
 
+# Q: the inverter's pad on S_N's channel li, which runs from S_N's riser
 set q_pad [emq::pad_on_line [emq::gate_x n S_N 1] [expr {$s_out_pad + $pitch}]]
 emq::pad $q_pad
 emq::finger $q_pad
