@@ -7,6 +7,8 @@ export PDK_ROOT
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF ?= signoff
+PYTHON_EXE ?= /opt/eda/bin/python3
+FLOW_HOME ?= /opt/orfs/flow
 TEMPLATE := $(wildcard template/*.tcl)
 CHARACTERISER := $(wildcard char/*.tcl) char/run.sh
 SPEC := signoff/emq.limits.toml
@@ -20,7 +22,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/extracted/%.spice)
 LIBERTY := $(foreach corner,$(CORNERS),$(BUILD)/lib/$(LIBRARY_$(corner)).lib)
 MODELS := $(CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all layout lef char verilog views test check signoff extract clean
+.PHONY: all layout lef char verilog views test check signoff extract block block-test block-timing clean
 
 all: layout lef
 
@@ -30,8 +32,10 @@ lef: $(LEF)
 
 # One Magic run per cell writes its .mag, GDS and LEF. Magic's DRC count is printed
 # and never stops the build: sign-off's DRC is the gate, and a planted fault must build.
+# Magic 8.3.629 writes no cut layers into a LEF, so template/lef_cuts.py adds the cuts
+# of the GDS as obstructions, for a router's vias to keep clear of.
 define cell_rule
-$(BUILD)/gds/$(1).gds $(BUILD)/lef/$(1).lef &: cells/$(1)/$(1).tcl $(TEMPLATE)
+$(BUILD)/gds/$(1).gds $(BUILD)/lef_magic/$(1).lef &: cells/$(1)/$(1).tcl $(TEMPLATE)
 	@mkdir -p $(BUILD)/log
 	EMQ_BUILD=$(BUILD) EMQ_CELL_SOURCE=cells/$(1)/$(1).tcl $(MAGIC) -dnull -noconsole \
 		-rcfile $(MAGICRC) template/build.tcl > $(BUILD)/log/$(1).layout.log 2>&1 \
@@ -39,6 +43,10 @@ $(BUILD)/gds/$(1).gds $(BUILD)/lef/$(1).lef &: cells/$(1)/$(1).tcl $(TEMPLATE)
 	@grep '^emq:' $(BUILD)/log/$(1).layout.log
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
+
+$(BUILD)/lef/%.lef: $(BUILD)/lef_magic/%.lef $(BUILD)/gds/%.gds template/lef_cuts.py
+	@mkdir -p $(BUILD)/lef
+	$(PYTHON_EXE) template/lef_cuts.py $(BUILD)/gds/$*.gds $(BUILD)/lef_magic/$*.lef $@
 
 extract: $(NETLISTS)
 
@@ -81,6 +89,59 @@ views: $(LEF) $(LIBERTY) $(MODELS)
 	@for cell in $(CELLS); do cp $(BUILD)/verilog/$$cell.v cells/$$cell/$$cell.v; done
 	@mkdir -p lib && cp $(LIBERTY) lib/
 
+# The block: one column of an 8 by 8 multiplier's reduction tree, through ORFS on the
+# sky130hd platform from synthesis to the final GDS, with our LEF and GDS as drawn now
+# and our committed Liberty (block/config.mk). Only build/block/ is written.
+BLOCK := $(BUILD)/block
+BLOCK_RESULTS := $(BLOCK)/results/sky130hd/column/base
+BLOCK_SOURCES := block/config.mk block/constraint.sdc block/rtl/column.v $(wildcard block/flow/*.tcl)
+BLOCK_CORES ?= $(shell nproc)
+KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+KIT_LIBERTY_tt := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_LIBERTY_ss := $(KIT_HD)/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+
+block: $(BLOCK_RESULTS)/6_final.gds
+
+$(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.v \
+$(BLOCK_RESULTS)/6_final.spef $(BLOCK_RESULTS)/1_2_yosys.v &: \
+		$(BLOCK_SOURCES) $(GDS) $(LEF) lib/$(LIBRARY_tt).lib
+	@rm -rf $(BLOCK)/results $(BLOCK)/logs $(BLOCK)/objects $(BLOCK)/reports
+	@mkdir -p $(BLOCK)
+	@start=$$(date +%s); cd $(BLOCK) && env -u MAKEFLAGS -u MFLAGS EMQ_ROOT=$(CURDIR) \
+		$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+		WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(BLOCK_CORES) > flow.log 2>&1 \
+		|| { tail -40 flow.log; echo "emq: the block's flow failed, log in $(BLOCK)/flow.log"; exit 1; }; \
+		echo "emq: block flow took $$(( $$(date +%s) - start )) s"
+	@grep '^emq:' $(BLOCK)/flow.log
+
+# The testbench on the synthesised and the final netlist: every input pattern against
+# the behavioural model, with our models (with specify) and the kit's.
+BLOCK_NETLIST_synth := $(BLOCK_RESULTS)/1_2_yosys.v
+BLOCK_NETLIST_final := $(BLOCK_RESULTS)/6_final.v
+BLOCK_MODELS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v) $(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v
+
+block-test: $(BLOCK)/test_synth.txt $(BLOCK)/test_final.txt
+
+$(BLOCK)/test_%.txt: $(BLOCK_RESULTS)/6_final.gds block/tb/column_tb.v block/tb/column_model.v
+	iverilog -g2012 -gspecify -DFUNCTIONAL -DUNIT_DELAY= -o $(BLOCK)/test_$*.vvp \
+		block/tb/column_tb.v block/tb/column_model.v $(BLOCK_NETLIST_$*) $(BLOCK_MODELS) \
+		> $(BLOCK)/test_$*.log 2>&1 || { cat $(BLOCK)/test_$*.log; exit 1; }
+	vvp -n $(BLOCK)/test_$*.vvp > $(BLOCK)/test_$*.log 2>&1 || { cat $(BLOCK)/test_$*.log; exit 1; }
+	@grep '^column_tb:' $(BLOCK)/test_$*.log | sed 's/^/emq: $* netlist: /'
+	@grep -q '^column_tb: PASS' $(BLOCK)/test_$*.log && cp $(BLOCK)/test_$*.log $@
+
+# OpenSTA at tt and ss on the final netlist with its parasitics; block/slack.tcl fails
+# on a negative slack or a missing report line
+block-timing: $(CORNERS:%=$(BLOCK)/timing_%.txt) block/slack.tcl
+	tclsh block/slack.tcl $(foreach corner,$(CORNERS),$(corner)=$(BLOCK)/timing_$(corner).txt)
+
+$(BLOCK)/timing_%.txt: $(BLOCK_RESULTS)/6_final.gds block/timing.tcl
+	EMQ_CORNER=$* EMQ_LIBERTY="$(KIT_LIBERTY_$*) lib/$(LIBRARY_$*).lib" \
+		EMQ_NETLIST=$(BLOCK_RESULTS)/6_final.v EMQ_SPEF=$(BLOCK_RESULTS)/6_final.spef \
+		EMQ_SDC=block/constraint.sdc sta -no_init -no_splash -exit block/timing.tcl \
+		> $@.part 2>&1 || { cat $@.part; exit 1; }
+	@mv $@.part $@
+
 test:
 	@bash tests/run
 
@@ -88,12 +149,13 @@ signoff: layout
 	$(SIGNOFF) run signoff/emq.toml
 
 # What CI runs; each stage prints its wall time. Characterisation starts as each cell's
-# layout is extracted, so it shares the layout stage.
+# layout is extracted, and the block as soon as every layout is built, so both share the
+# layout stage.
 check:
 	@start=$$(date +%s); $(MAKE) --no-print-directory test; \
 	echo "emq: stage test took $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory layout lef char verilog; \
-	echo "emq: stage layout, LEF and characterisation took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory layout lef char verilog block block-test block-timing; \
+	echo "emq: stage layout, LEF, characterisation and block took $$(( $$(date +%s) - start )) s"
 	@awk '{ cpu += $$3 + $$4; decks++; if (decks == 1 || $$1 < first) first = $$1; if ($$2 > last) last = $$2 } \
 	END { printf "emq: characterisation took %.0f core-seconds in %d decks, %.0f s from the first deck to the last\n", \
 	cpu, decks, last - first }' $(BUILD)/char/*/*/*/cpu.txt

@@ -51,7 +51,8 @@ Review of the plan
      - blocker
      - Instantiate our flip-flops and compressors by name, the kit's flip-flops are
        don't-use, and the first block uses the five central cells.
-     - Not yet run: comes with the block (``req:block``, sign-off routed).
+     - Sign-off routed on the column block, which holds every row cell
+       (``doc/block.rst``).
    * - 5
      - The kit's cells carry no MASKHINTS properties, so bands read from properties see
        nothing on xnor2_1.
@@ -168,8 +169,8 @@ files and Magic, KLayout and tclsh in a scratch folder.
      - ``tests/frame.test.tcl`` (59 sites start, 60 are refused). emq_cmp42_1 is drawn
        two rows high in 44 sites (row template document, compound cells), and sign-off
        drc passes it between taps in the sign-off run of the commit that adds it. The
-       density of emq_dfbbp_1 stays open under ``req:cell:emq_dfbbp_1``; a block run
-       will show the tap pitch.
+       density of emq_dfbbp_1 stays open under ``req:cell:emq_dfbbp_1``. The column
+       block places both cells between taps 60 sites apart.
    * - 16
      - A pin that drives only gates has access points only on its pad, and another
        net's pad-level met1 over the pad removes them.
@@ -328,23 +329,28 @@ the tech file, and sign-off puts a two-row cell between taps at the same x in bo
      - blocker for the block
      - The block places the kit's tap at the same x in every row, 27.6 um apart. With
        that, the reviewer placed six instances, the worst distance to a tap 13.57 um.
-     - Not yet run: comes with the block (``req:block``, sign-off routed), listed as
-       ``req:case:aligned_taps``.
+     - The column block: detailed placement of two emq_cmp42_1 and 20 emq_dfbbp_1
+       between taps at the same x, and sign-off routed (DRC and LVS).
    * - 30
      - With ``SYMMETRY X Y`` the placer put six instances on row pairs that run VPWR,
        VGND, VPWR, and ``check_placement`` reported nothing.
      - serious
      - The compound cell's LEF gives ``SYMMETRY Y`` alone.
-     - The committed LEF, held to the build by sign-off rebuilt. A placement check comes
-       with the block.
+     - The committed LEF, held to the build by sign-off rebuilt. In a block, sign-off
+       routed's LVS sees a cell on the wrong pair, whose middle rail would join VPWR
+       to VGND.
    * - 31
      - pdngen drops via stacks from the met4 straps onto the rails under the cell: one
        covered x 11.655 to 13.185, y 2.535 to 2.905 of the cell, where its met2 crosses
        between the rows.
      - serious
-     - The block obstructs met2 and met3 over each emq_cmp42_1 while pdngen runs; in the
-       reviewer's trial no stack below met4 was then left inside an instance.
-     - Not yet run: comes with the block, listed as ``req:case:pdn_obstruction``.
+     - The fix first planned, obstructing met2 and met3 over each emq_cmp42_1 while
+       pdngen runs, covers nothing in ORFS, which builds the grid before placement.
+       In the column block the stacks at x = 43.01 um then shorted h1 and h3 of both
+       instances to VSS. The block takes via1 to via3 and their pads out of each
+       emq_cmp42_1 before global routing instead.
+     - Sign-off routed (DRC and LVS) on the column block, and ORFS's connectivity
+       check of both supply nets.
    * - 32
      - The document gave as the reason for keeping tiles as subcells that Magic takes one
        box per MASKHINTS property. A property of two boxes gave two nsdm boxes in the
@@ -424,6 +430,6 @@ pulse with a 1.5 ns transition never sets, resets or clocks the cell.
      - The table says three, and the layout has three CLK_P vias, one on each line's pad.
      - The row template document.
 
-The reviewer left the layout's geometry unchecked, having no coordinates; whether a block
-can reach D, RESET_B and SET_B under the met2 obstructions stays open as
-``req:case:flop_met2_tracks``.
+The reviewer left the layout's geometry unchecked, having no coordinates. The column block
+routes to D, RESET_B and SET_B of 20 instances under the met2 obstructions, with DRC and
+LVS clean once the LEF carries the cell's cuts (``doc/block.rst``).

@@ -173,7 +173,13 @@ source widens it to two (``emq::pin_pad``) or adds a finger into the channel.
 
 Magic's ``lef write`` puts every li and met1 piece of a pin's net into its LEF pin. A
 pin net in several pieces, joined through poly or met1, therefore takes a label on each
-piece, so that every LEF pin rectangle lies inside a labelled shape.
+piece, so that every LEF pin rectangle lies inside a labelled shape. Magic 8.3.629 leaves
+every cut layer out of the LEF, and in the block the router then dropped its own via1 onto
+a pin's met1 right where the cell has its via1 pair, merging the cuts into shapes that
+break via.1a. ``template/lef_cuts.py`` therefore reads the cell's GDS and adds each mcon,
+via1 and via2 cut that lies wholly inside the outline to the LEF's OBS. The rails' cuts,
+which straddle the edge, stay out. The cuts are obstructions even where they sit on a
+pin's own net, so a router keeps its vias a cut spacing away from them.
 
 Cells
 -----
@@ -284,8 +290,10 @@ VPWR, VGND, VPWR. Sign-off's checks take it as a row cell: abutment places it in
 The block must serve such a cell in two ways. The platform's tapcell staggers its taps
 from row to row, which leaves at most 29 sites free in two rows at once, so the block
 places the kit's tap at the same x in every row, 27.6 um apart. And pdngen drops via
-stacks from the met4 straps onto the rails without regard to a cell's obstructions, so
-the block obstructs met2 and met3 over each emq_cmp42_1 while the power grid is built.
+stacks from the met4 straps onto the rails without regard to a cell's obstructions. In
+ORFS the grid is built before placement, so the block takes the stacks' via1 to via3 and
+their pads out of each emq_cmp42_1 once the cells are placed, before routing (the column
+block document).
 
 ============  =====  ===============  =================  ==============================
 cell          sites  area (um2)       two fa_1 (um2)     what sets the width

@@ -1,0 +1,3 @@
+# column, before the floorplan: no resizing or buffer removal inside our instances
+source $::env(EMQ_ROOT)/block/flow/emq.tcl
+emq_dont_touch 1

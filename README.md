@@ -22,16 +22,19 @@ because the library is meant for yield.
 Areas are sign-off's CELL.area_um2 from `signoff run signoff/emq.toml`. Each cell has
 Liberty at tt (1.80 V, 25 C) and ss (1.60 V, 100 C) in `lib/`, from our own ngspice runs
 on its extracted netlist, and a Verilog model with specify delays in `cells/NAME/NAME.v`
-(doc/characterisation.rst). The rest of the library, the QA kit and the block are listed,
-one row each, in `signoff/pending`.
+(doc/characterisation.rst). The cells route in a block, one column of an 8 by 8
+multiplier's reduction tree, placed and routed by ORFS (doc/block.rst). The rest of the
+library and the QA kit are listed, one row each, in `signoff/pending`.
 
 ## Use on a fresh machine
 
     make          # builds our cells: layout, GDS and LEF under build/ (the QA kit joins once written)
-    make check    # unit tests, the build, characterisation and the whole sign-off; what CI runs
+    make check    # unit tests, the build, characterisation, the block and the whole sign-off; what CI runs
 
 `make char` characterises the cells into `build/lib/`, and `make verilog` writes the
-models into `build/verilog/`. `make views` copies the LEF, Liberty and Verilog just built
+models into `build/verilog/`. `make block` places and routes the column block under
+`build/block/`, `make block-test` runs its testbench on the synthesised and final
+netlists, and `make block-timing` times it at tt and ss. `make views` copies the LEF, Liberty and Verilog just built
 to their committed places after a change. CI never runs it, and sign-off's rebuilt check
 holds the committed copies equal to a fresh build.
 
@@ -45,20 +48,21 @@ locked part, kept equal to the lock with `rsync -rl --exclude pending ../shared/
 
 The build uses Magic with the kit's sky130A tech file, the characteriser tclsh, ngspice
 and `signoff extract`, and the tests tclsh, ngspice, Icarus Verilog and KLayout's Python
-module (`$PYTHON_EXE`). Sign-off runs netgen, ngspice, OpenSTA and KLayout itself. Yosys
-and OpenROAD with ORFS on the sky130hd platform are for the block, which is not built
-yet. Every package that the requirements name is installed here, so
-none has a stand-in.
+module (`$PYTHON_EXE`), which also adds the cuts to each LEF. Sign-off runs netgen,
+ngspice, OpenSTA and KLayout itself. The block uses Yosys and OpenROAD in ORFS
+(`$FLOW_HOME`) on the sky130hd platform, Icarus Verilog and OpenSTA. Every package that
+the requirements name is installed here, so none has a stand-in.
 
 ## Layout
 
 | folder | contents |
 |---|---|
-| template/ | rule table, frame, device chains and their placer, routing procedures, the paper's modules, the top-cell router of compound cells, pins, cell build |
+| template/ | rule table, frame, device chains and their placer, routing procedures, the paper's modules, the top-cell router of compound cells, pins, cell build, LEF cuts |
 | cells/NAME/ | layout source, CDL schematic, functional Verilog, committed LEF and Verilog model |
 | char/ | characteriser: decks, results reader, Liberty and specify writers |
 | lib/ | committed Liberty, one file per corner |
+| block/ | the column block: RTL, ORFS configuration and flow hooks, testbench, timing |
 | signoff/ | emq.toml, the locked emq.limits.toml, and pending |
 | benches/ | the specification's ngspice benches |
 | tests/ | unit tests (`make test`), cases/ (test inputs we write), faults/ (planted patches) |
-| doc/ | template.rst, characterisation.rst, qa_kit.rst, design_review.rst, study.md |
+| doc/ | template.rst, characterisation.rst, block.rst, qa_kit.rst, design_review.rst, study.md |
