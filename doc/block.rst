@@ -1,0 +1,187 @@
+The column block
+================
+
+The block is one column of the partial-product reduction tree of an 8 by 8 multiplier,
+built with the five central cells and placed and routed by ORFS on the sky130hd platform.
+Its eight partial-product bits and the carries from the column on its right go into two
+4:2 compressors. Compressor a is emq_cmp42_1 on ``pp[3:0]``, and compressor b is
+assembled from emq_xnx2_1, emq_xnx2b_1 and emq_mux2_1 on ``pp[7:4]``. Their sums meet the
+two carries C from the right column's a and b in compressor c, another emq_cmp42_1. Each
+compressor takes its CIN from the COUT of the same compressor in the right column and
+hands its own COUT to the left, so ``cin`` and ``cout`` run along the row of columns. Every
+compressor obeys X1 + X2 + X3 + X4 + CIN = S + 2 (C + COUT), and the column as a whole
+
+    ones(pp) + ones(cin) + ones(carry_in) = sum + 2 (carry + ones(carry_out) + ones(cout))
+
+All 13 inputs and 7 outputs are registered by emq_dfbbp_1 with SET_B tied high, and
+``rst_n`` drives every RESET_B. The RTL is ``block/rtl/column.v``, and it instantiates
+every one of our cells by name.
+
+=============  =========  =====  =======================================================
+port           direction  width  meaning
+=============  =========  =====  =======================================================
+clk            in         1      clock, rising edge
+rst_n          in         1      asynchronous reset of every register, active low
+pp             in         8      partial-product bits of this column
+cin            in         3      COUT of compressors a, b and c of the column on the right
+carry_in       in         2      C of compressors a and b of the column on the right
+cout           out        3      COUT of compressors a, b and c, to the column on the left
+carry_out      out        2      C of compressors a and b, to the column on the left
+sum            out        1      S of compressor c, to the final adder
+carry          out        1      C of compressor c, to the final adder at the next weight
+=============  =========  =====  =======================================================
+
+Outputs follow their inputs by two rising edges of ``clk``.
+
+The assembled compressor
+------------------------
+
+The two XOR cells give X1 ^ X2 and X3 ^ X4 with their complements. emq_mux2_1 inverts,
+so a multiplexer selecting between a signal's two polarities gives an XOR, and one fed
+with complements gives a true output. The input registers' Q_N supplies the complements,
+and no glue logic is needed.
+
+==============  ===========  =========================================  =====================
+instance        cell         connection                                 output
+==============  ===========  =========================================  =====================
+b_xor12         emq_xnx2_1   A = X1, B = X2                             X = X1 ^ X2, and X_N
+b_xor34         emq_xnx2b_1  A = X3, B = X4                             X = X3 ^ X4
+b_parity_mux    emq_mux2_1   S = X3 ^ X4, A0 = !(X1 ^ X2), A1 = X1 ^ X2  parity of X1 to X4
+b_sum_xor       emq_xnx2_1   A = parity, B = !CIN                       X_N = S
+b_carry_mux     emq_mux2_1   S = parity, A0 = !X4, A1 = !CIN            C = parity ? CIN : X4
+b_cout_mux      emq_mux2_1   S = X1 ^ X2, A0 = !X1, A1 = !X3            COUT = X1 ^ X2 ? X3 : X1
+==============  ===========  =========================================  =====================
+
+The outputs X of b_xor12 and b_xor34 come straight from pass gates, and they drive the
+selects and data inputs of the multiplexers. S is taken from the X_N inverter of b_sum_xor,
+so the flip-flop's D sees a driven output.
+
+Flow
+----
+
+``make block`` runs ORFS from ``$FLOW_HOME`` with ``block/config.mk`` and writes only
+under ``build/block/``. Yosys synthesises the RTL and maps only the glue logic, which in
+this column is the tie cell on SET_B. OpenROAD then floorplans, places, builds the clock
+tree and routes with a 10 ns clock (``block/constraint.sdc``, 2 ns of input and output
+delay) and ``OR_SEED = 1``. Our LEF and GDS are the ones just built, and our Liberty is the
+committed tt file. The settings that differ from the platform's, and why:
+
+=========================  =============================================================
+setting                    reason
+=========================  =============================================================
+DONT_USE_CELLS             our five cells, so that synthesis maps no glue onto them, and
+                           the kit's flip-flops and latches, so that every register is ours
+TAPCELL_TCL                ``block/flow/tapcell.tcl`` places the kit's tap at the same x
+                           in every row, 60 sites (27.6 um) apart. The platform staggers
+                           taps from row to row, which leaves too little room for
+                           emq_cmp42_1, two rows high.
+PRE_FLOORPLAN_TCL          dont_touch on our instances, so no resizing or buffer
+                           removal happens inside them
+PRE_PDN_TCL, POST_PDN_TCL  dont_touch lifted while pdngen runs, because its global
+                           connect skips dont_touch instances and would leave their
+                           supplies open
+PRE_CTS_TCL, POST_CTS_TCL  dont_touch lifted on our flip-flops while CTS runs, because
+                           CTS reconnects every CLK pin and stops on a dont_touch
+                           instance. The kit's flip-flops are don't-use, so nothing can
+                           replace ours.
+PRE_GLOBAL_ROUTE_TCL       ``block/flow/pre_route.tcl`` takes the power grid's via1 to
+                           via3 and their met2 and met3 pads out of every emq_cmp42_1
+CORE_MARGIN = 2            at 1 um the pin placer put a met3 pin 0.025 um from the power
+                           grid's via stack at the core edge (met3.2)
+CORE_UTILIZATION = 35      with PLACE_DENSITY 0.55
+=========================  =============================================================
+
+Two problems showed up only in the routed block, and both are fixed at their source.
+
+The power grid is built at the floorplan, before any cell is placed, with a via stack
+from each met4 strap down to every met1 rail it crosses. emq_cmp42_1 routes on met2 and
+met3 inside the cell, and a 20.24 um cell always lies under one of the straps, which are
+13.57 um apart. On the first run the stacks at x = 43.01 um shorted the internal nets h1
+and h3 of both emq_cmp42_1 to VSS (sign-off lvs) and broke met3.2 beside them. Obstructing
+met2 and met3 over the cells while pdngen runs does nothing here, since the cells have no
+place yet. So the stacks come out once placement is final, just before global routing.
+The met4 strap still crosses the cell, and every rail keeps its stacks on the other straps
+of its net, 27.14 um apart. ORFS's final connectivity check (PSM) confirms that both
+supply nets are in one piece.
+
+The detailed router dropped its own via1 onto the SET_B pin of six flip-flops, on the
+pin's met1 where the cell already has its two via1 cuts, and the merged cuts broke via.1a
+and via.2. Magic 8.3.629 writes no cut layers into a LEF, so the router could not see them.
+``template/lef_cuts.py`` now adds every mcon, via1 and via2 cut of a cell's GDS that lies
+inside its outline to the OBS of its LEF, and the committed LEFs carry them.
+
+Results
+-------
+
+All figures are from ``make block block-test block-timing`` at commit 5f36e86, on 8 cores
+with nothing else running.
+
+===========================  ===========================================
+item                         value
+===========================  ===========================================
+die                          69.715 by 69.715 um
+core                         4,086 um2, from (2.30, 2.72)
+cell area                    1,643 um2 (40% of the core), taps included
+emq_dfbbp_1                  20
+emq_cmp42_1                  2
+emq_mux2_1                   3
+emq_xnx2_1                   2
+emq_xnx2b_1                  1
+kit cells with a function    3 clkbuf_8 (clock tree), 1 inv_2 (clock tree
+                             load), 1 conb_1 (SET_B tie)
+kit taps and fill            69 tapvpwrvgnd_1, 337 fill
+flow wall time               167 s, synthesis to final GDS
+===========================  ===========================================
+
+OpenSTA (``block/timing.tcl``) reads the final netlist, the kit's Liberty and ours at the
+same corner, and the parasitics that OpenRCX extracted from the final layout with the
+platform's rules. Both corners use that one extraction. The clock is propagated.
+
+======  =================  ====================  ================  ===================
+corner  worst setup slack  setup path            worst hold slack  hold path
+======  =================  ====================  ================  ===================
+tt      6.771 ns           pp4_reg to carry_reg 0.463 ns          cin2_reg to sum_reg
+ss      4.516 ns           pp4_reg to sum_reg    0.776 ns          cin2_reg to sum_reg
+======  =================  ====================  ================  ===================
+
+The longest path at ss runs from pp4_reg through b_xor12/X_N, b_parity_mux, b_sum_xor
+and the S output of c_cmp42 to sum_reg. The slowest step is c_cmp42's X2 to S, 2.04 ns,
+driven by the 0.94 ns ramp that b_sum_xor's X_N inverter makes on c_cmp42's pass-gate input
+(24 fF). The worst path through a pass-gate output is the same path through b_xor12/X,
+which makes its 0.41 ns falling edge on 12 fF of multiplexer inputs, with a slack of
+4.64 ns at ss. Through b_xor34/X the slack is 4.60 ns. Those two outputs are
+characterised from an ideal ramp on the input, where here they are driven by a
+flip-flop's Q with a 0.30 ns ramp at ss, so their delays are the least certain figures
+in the path. With over 4.5 ns of slack at ss the block has room for the error. The
+reset meets recovery with 8.24 ns (tt) and removal with 1.15 ns (ss) at least. The 21
+drivers that the report lists without parasitics are the outputs left open (14 Q_N and
+cin1_reg's Q, b_xor34/X_N, b_sum_xor/X, the tie's LO and the clock tree's dummy load).
+
+Function
+--------
+
+``block/tb/column_tb.v`` applies every pattern of the 13 inputs (8,192 vectors, all-zero
+and all-one among them) after a reset, one per clock, and compares every output two
+edges later with ``block/tb/column_model.v``, a behavioural model that computes each
+compressor from its equations. It also holds the model's outputs to the column's
+arithmetic. ``make block-test`` runs it with Icarus Verilog on the netlist that Yosys
+writes (``1_2_yosys.v``) and on the final one (``6_final.v``), with our models and their
+specify delays and the kit's functional models. Both pass.
+
+``tests/block_swap.test.sh`` applies ``tests/faults/column_swap.patch`` to a copy of the
+RTL. The patch swaps X3 and X4 of compressor a, and the testbench then reports 2,048
+mismatches. Note that the arithmetic check alone misses that swap, since the compressor
+still counts correctly. Only the model, which knows which input feeds which equation,
+sees it.
+
+Sign-off
+--------
+
+``[routed]`` in ``signoff/emq.toml`` names ``6_final.odb`` and ``6_final.gds``. Sign-off's
+routed check finds every row cell in the block as it is now drawn, and the GDS passes the
+kit's DRC and LVS against the database's netlist. It does not check the block's timing,
+antennas or density, so the slack above is ours, the detailed router's antenna check
+reports no violation, and density is not looked at.
+
+The block runs in ``make check`` as soon as the layouts are built, beside the
+characterisation decks, and before the whole sign-off.
