@@ -152,10 +152,11 @@ signoff: layout
 # layout is extracted, and the block as soon as every layout is built, so both share the
 # layout stage.
 check:
-	@start=$$(date +%s); $(MAKE) --no-print-directory test; \
-	echo "emq: stage test took $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory layout lef char verilog block block-test block-timing; \
-	echo "emq: stage layout, LEF, characterisation and block took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory test || status=$$?; \
+	echo "emq: stage test took $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); status=0; \
+	$(MAKE) --no-print-directory layout lef char verilog block block-test block-timing || status=$$?; \
+	echo "emq: stage layout, LEF, characterisation and block took $$(( $$(date +%s) - start )) s"; exit $$status
 	@awk '{ cpu += $$3 + $$4; decks++; if (decks == 1 || $$1 < first) first = $$1; if ($$2 > last) last = $$2 } \
 	END { printf "emq: characterisation took %.0f core-seconds in %d decks, %.0f s from the first deck to the last\n", \
 	cpu, decks, last - first }' $(BUILD)/char/*/*/*/cpu.txt

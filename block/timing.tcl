@@ -24,6 +24,12 @@ read_spef $::env(EMQ_SPEF)
 # drivers without parasitics; in the column these are the outputs left open
 report_parasitic_annotation -report_unannotated
 
+# every endpoint timed, every register clocked, no loop
+if {![check_setup -verbose -unconstrained_endpoints -no_clock -loops]} {
+  puts "emq: check_setup found an untimed endpoint, an unclocked register or a loop"
+  exit 1
+}
+
 puts "== worst setup path"
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap} -digits 3
 puts "== worst hold path"
@@ -33,6 +39,12 @@ report_checks -path_delay min -format full_clock_expanded -fields {slew cap} -di
 foreach pin {b_xor12/X b_xor34/X} {
   puts "== worst setup path through $pin (pass-gate output)"
   report_checks -path_delay max -through [get_pins $pin] -fields {slew cap} -digits 3
+}
+set resets [get_pins -quiet */RESET_B]
+if {[llength $resets]} {
+  puts "== reset recovery and removal"
+  report_checks -path_delay max -to $resets -format end -group_path_count 1
+  report_checks -path_delay min -to $resets -format end -group_path_count 1
 }
 puts "== slew, capacitance and fanout limits"
 report_check_types -max_slew -max_capacitance -max_fanout -violators

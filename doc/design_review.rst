@@ -433,3 +433,137 @@ pulse with a 1.5 ns transition never sets, resets or clocks the cell.
 The reviewer left the layout's geometry unchecked, having no coordinates. The column block
 routes to D, RESET_B and SET_B of 20 instances under the met2 obstructions, with DRC and
 LVS clean once the LEF carries the cell's cuts (``doc/block.rst``).
+
+Review of the column block
+--------------------------
+
+The block document and the two changed paragraphs of the row template document went to
+one reviewer with the requirements. No layout, LEF or RTL of ours was given, so the
+reviewer ran stand-ins: an ORFS run of kit cells on the block's die and core with taps
+60 sites apart, the block's power grid with via stacks taken out under two-row outlines,
+a made-up three-site cell for pin access, Magic's full DRC on kit cells beside a tap, and
+a behavioural column with the testbench's scheme. Findings 39 to 47, 49 and 50 were shown
+by a run, the rest by reasoning.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 39
+     - In the block's core each net has two met4 straps, and every place between two
+       taps that fits emq_cmp42_1 lies under a VSS strap. With the stacks taken out
+       under two instances side by side on one row pair, ``check_power_grid`` found that
+       pair's VGND rails cut off (PSM-0069).
+     - blocker
+     - The hook runs ``check_power_grid`` on both nets after taking the stacks out and
+       stops the flow. The column's two instances sit on separate row pairs.
+     - ``tests/block_flow.test.sh``: that case fails with PSM-0069, one instance passes
+       with nothing left inside it.
+   * - 40
+     - Magic's sky130A extraction joins p-taps to the substrate node, so a VGND rail
+       with no stack could still reach VSS through the taps and pass LVS.
+     - serious
+     - The power-grid check of finding 39 is part of ``make block``, ahead of routing,
+       and ORFS checks both nets again in its final report.
+     - ``tests/block_flow.test.sh``. Whether sign-off LVS alone would see such a rail was
+       not tried.
+   * - 41
+     - The global route step runs repairs and ``detailed_placement`` after its first
+       hook, and a dont_touch instance shifted off its site was moved back, so a cell
+       could move onto a stack that was kept.
+     - serious
+     - The hook makes every emq_cmp42_1 FIRM before taking stacks out.
+     - ``tests/block_flow.test.sh`` (the instance is FIRM after the hook).
+   * - 42
+     - With a cut on a pin's own net written as an obstruction, a three-site cell whose
+       only mcon site held the cell's own cut had no access point (DRT-0073). With the
+       cut in the pin's PORT it had six and routed clean.
+     - serious
+     - ``template/lef_cuts.py`` puts a cut that meets a pin's metal into that pin's PORT
+       and only the others into the OBS.
+     - ``tests/lef_cuts.test.sh`` (a cut on a pin's li goes into its PORT, a cut on two
+       pins' metal stops), and the routed block in sign-off.
+   * - 43
+     - Magic's full DRC flags LU.2 and LU.3 on an inverter 31 sites from a tap. The
+       document did not say that a row ending more than 30 sites after its last tap
+       gets one more.
+     - serious (latent)
+     - The tap script already adds that tap; the document now says so.
+     - ``tests/block_flow.test.sh``: rows of 142 and 150 sites get none, 152 get one at
+       site 151. Sign-off routed runs Magic's DRC on the block beside KLayout's.
+   * - 44
+     - A testbench that compares only from two edges after the first reset passes with
+       SET_B and RESET_B swapped, or with one register never reset.
+     - serious
+     - Outputs are checked low during reset and compared from the first edge after
+       release, and a second reset is asserted between edges from all ones.
+     - ``tests/block_faults.test.sh`` with ``column_reset_open``. A SET_B and RESET_B swap
+       on every register failed too in a one-off run (5 mismatches, 2 at reset).
+   * - 45
+     - Comparing with ``!=`` hid an open D (0 of 8,192 mismatches, against 8,192 with
+       ``!==``).
+     - serious
+     - The testbench compares with ``!==``.
+     - The block document.
+   * - 46
+     - Without ``-gspecify`` Icarus ignores specify delays, and the kit's functional
+       models have none, so the clock tree has no skew in simulation.
+     - minor
+     - ``-gspecify`` is passed; the block document calls the simulation a check of
+       function.
+     - The Makefile and the block document.
+   * - 47
+     - Recovery and removal of RESET_B are in a separate path group that a table of
+       setup and hold does not show, and an untimed reset would pass unseen.
+     - serious
+     - ``block/timing.tcl`` prints the worst recovery and removal and stops when
+       ``check_setup`` finds an untimed endpoint.
+     - ``tests/block_timing.test.sh`` (outputs with no output delay fail).
+   * - 48
+     - One extraction serves both corners, there is no fast corner for hold, and the
+       input delay has no minimum.
+     - minor
+     - None yet; the block document states these limits.
+     - The block document.
+   * - 49
+     - Pass-gate inputs are characterised without the load behind an open gate, so the
+       flip-flop that drives one is timed with too small a load.
+     - minor
+     - None yet; the block document states it, and the slack at ss is 4.5 ns.
+     - The block document.
+   * - 50
+     - The list of drivers without parasitics added up to 19, not 21: 16 Q_N are open,
+       not 14.
+     - minor
+     - Corrected.
+     - The block document.
+   * - 51
+     - The flip-flops are open to the resizer for the whole CTS step. Nothing can
+       replace them today, but emq_dfbbp_2 could once it exists.
+     - minor
+     - Every cell of ours is on the block's don't-use list, so emq_dfbbp_2 will be too
+       when it joins the library's cell list.
+     - ``block/config.mk``.
+   * - 52
+     - The block uses the five central cells and the committed tt Liberty, beside
+       characterisation.
+     - minor
+     - The issue asks for the five; the block with every cell is on the pending list.
+       Sign-off rebuilt holds the committed Liberty within 1% of the fresh one.
+     - ``req:block:core``.
+   * - 53
+     - The results table still held placeholders in the reviewer's copy.
+     - minor
+     - Filled from ``make block`` at the commit named in the document.
+     - The block document.
+   * - 54
+     - With every port registered, a column's ``cin`` arrives a clock after its own
+       ``pp`` in a multiplier built from columns.
+     - minor
+     - The document calls the column a test vehicle for the cells.
+     - The block document.

@@ -177,9 +177,12 @@ piece, so that every LEF pin rectangle lies inside a labelled shape. Magic 8.3.6
 every cut layer out of the LEF, and in the block the router then dropped its own via1 onto
 a pin's met1 right where the cell has its via1 pair, merging the cuts into shapes that
 break via.1a. ``template/lef_cuts.py`` therefore reads the cell's GDS and adds each mcon,
-via1 and via2 cut that lies wholly inside the outline to the LEF's OBS. The rails' cuts,
-which straddle the edge, stay out. The cuts are obstructions even where they sit on a
-pin's own net, so a router keeps its vias a cut spacing away from them.
+via1 and via2 cut that lies wholly inside the outline to the LEF. A cut that meets a
+pin's shape on either of its metals goes into that pin's PORT, where the router may land
+on it, and every other cut goes into the OBS. The rails' cuts, which straddle the edge,
+stay out. Putting a pin's own cuts into the OBS instead would take away every access
+point within a cut spacing of them, and a pin whose only access lies there would have
+none (design review, the column block).
 
 Cells
 -----

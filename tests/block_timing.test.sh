@@ -3,17 +3,15 @@
 # written reports
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
+test=block_timing
+source "$root/tests/lib.sh"
 cases=$root/tests/cases
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
-expect() {
-    if [ "$2" = "$3" ]; then echo "PASS block_timing: $1"; else echo "FAIL block_timing: $1: got '$2', expected '$3'"; fi
-}
-
 timing() {
     (cd "$work" && EMQ_CORNER=tt EMQ_LIBERTY="$root/lib/emq_tt_025C_1v80.lib" \
-        EMQ_NETLIST=$cases/block_sta_case.v EMQ_SPEF=$1 EMQ_SDC=$cases/block_sta_case.sdc \
+        EMQ_NETLIST=$cases/block_sta_case.v EMQ_SPEF=$1 EMQ_SDC=${2:-$cases/block_sta_case.sdc} \
         sta -no_init -no_splash -exit "$root/block/timing.tcl") > "$work/timing.txt" 2>&1
 }
 
@@ -37,20 +35,14 @@ else
     expect "a missing parasitics file fails" "$(grep -c 'no file' "$work/timing.txt")" 1
 fi
 
+if timing "$cases/block_sta_case.spef" "$cases/block_sta_case_untimed.sdc"; then
+    echo "FAIL block_timing: outputs without an output delay passed"
+else
+    expect "outputs without an output delay fail" "$(grep -c 'check_setup found an untimed endpoint' "$work/timing.txt")" 1
+fi
+
 slack() {
     tclsh "$root/block/slack.tcl" "$@" > "$work/slack.txt" 2>&1
-}
-
-expect_failure() {
-    local name=$1 pattern=$2
-    shift 2
-    if slack "$@"; then
-        echo "FAIL block_timing: $name: it passed"
-    elif grep -q "$pattern" "$work/slack.txt"; then
-        echo "PASS block_timing: $name"
-    else
-        echo "FAIL block_timing: $name: no '$pattern' in: $(cat "$work/slack.txt")"
-    fi
 }
 
 reports=$cases/block_slack
@@ -69,11 +61,11 @@ if slack "tt=$reports/tt_zero.txt"; then
 else
     echo "FAIL block_timing: a slack of zero failed: $(cat "$work/slack.txt")"
 fi
-expect_failure "a setup slack 1 ps under zero fails" "negative slack" "tt=$reports/tt_setup_past.txt"
-expect_failure "a hold slack 1 ps under zero fails" "negative slack" "tt=$reports/tt_hold_past.txt"
-expect_failure "a report without its slack line fails" "no slack line" "tt=$reports/tt_missing.txt"
-expect_failure "a garbled slack line fails" "unparsed line" "tt=$reports/tt_garbled.txt"
-expect_failure "a corner reported twice fails" "twice" "tt=$reports/tt_twice.txt"
-expect_failure "a report of another corner fails" "not ss" "ss=$reports/tt.txt"
-expect_failure "a missing report fails" "no report" "tt=$reports/none.txt"
-expect_failure "no corners fail" "no corners" 
+expect_failure "a setup slack 1 ps under zero fails" "negative slack" tclsh "$root/block/slack.tcl" "tt=$reports/tt_setup_past.txt"
+expect_failure "a hold slack 1 ps under zero fails" "negative slack" tclsh "$root/block/slack.tcl" "tt=$reports/tt_hold_past.txt"
+expect_failure "a report without its slack line fails" "no slack line" tclsh "$root/block/slack.tcl" "tt=$reports/tt_missing.txt"
+expect_failure "a garbled slack line fails" "unparsed line" tclsh "$root/block/slack.tcl" "tt=$reports/tt_garbled.txt"
+expect_failure "a corner reported twice fails" "twice" tclsh "$root/block/slack.tcl" "tt=$reports/tt_twice.txt"
+expect_failure "a report of another corner fails" "not ss" tclsh "$root/block/slack.tcl" "ss=$reports/tt.txt"
+expect_failure "a missing report fails" "no report" tclsh "$root/block/slack.tcl" "tt=$reports/none.txt"
+expect_failure "no corners fail" "no corners" tclsh "$root/block/slack.tcl" 

@@ -11,8 +11,18 @@ MACRO emq_case_cuts
     PORT
       LAYER li1 ;
         RECT 0.500 0.500 0.670 0.670 ;
+      LAYER met1 ;
+        RECT 1.800 0.900 2.000 1.250 ;
     END
   END A
+  PIN B
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 2.000 0.900 2.200 1.250 ;
+    END
+  END B
   OBS
       LAYER met1 ;
         RECT 0.900 0.900 1.250 1.250 ;

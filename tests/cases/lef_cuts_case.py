@@ -1,6 +1,6 @@
 """Writes the GDS cases of tests/lef_cuts.test.sh into a folder: cell emq_case_cuts,
-3.0 by 2.72 um, with cuts just inside and just past its outline, and one cut that is no
-rectangle."""
+3.0 by 2.72 um, with cuts just inside and just past its outline, on a pin and on two
+pins, and one cut that is no rectangle."""
 import sys
 
 import klayout.db as db
@@ -29,6 +29,10 @@ write(f"{folder}/cuts.gds", [
     (VIA2, (2.800, 2.520, 3.000, 2.720)),    # its corner on the outline's corner: kept
     (VIA2, (2.800, 2.525, 3.000, 2.725)),    # 0.005 past the top edge: left out
     (MCON, (1.000, -0.085, 1.170, 0.085)),   # a rail's cut: left out
+    (MCON, (0.500, 0.500, 0.670, 0.670)),    # on pin A's li: into A's PORT
+])
+write(f"{folder}/shared.gds", [
+    (VIA, (1.900, 1.000, 2.050, 1.150)),     # on the met1 of pins A and B at once
 ])
 write(f"{folder}/none.gds", [((66, 20), (0.0, 0.0, 1.0, 1.0))])
 write(f"{folder}/crooked.gds", [
