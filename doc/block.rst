@@ -72,9 +72,10 @@ setting                    reason
 DONT_USE_CELLS             our five cells, so that synthesis maps no glue onto them, and
                            the kit's flip-flops and latches, so that every register is ours
 TAPCELL_TCL                ``block/flow/tapcell.tcl`` places the kit's tap at the same x
-                           in every row, 60 sites (27.6 um) apart. The platform staggers
-                           taps from row to row, which leaves too little room for
-                           emq_cmp42_1, two rows high.
+                           in every row, 60 sites (27.6 um) apart from the row's start,
+                           and one more at the row's end where over 30 sites follow the
+                           last. The platform staggers taps from row to row, which
+                           leaves too little room for emq_cmp42_1, two rows high.
 PRE_FLOORPLAN_TCL          dont_touch on our instances, so no resizing or buffer
                            removal happens inside them
 PRE_PDN_TCL, POST_PDN_TCL  dont_touch lifted while pdngen runs, because its global
@@ -84,8 +85,10 @@ PRE_CTS_TCL, POST_CTS_TCL  dont_touch lifted on our flip-flops while CTS runs, b
                            CTS reconnects every CLK pin and stops on a dont_touch
                            instance. The kit's flip-flops are don't-use, so nothing can
                            replace ours.
-PRE_GLOBAL_ROUTE_TCL       ``block/flow/pre_route.tcl`` takes the power grid's via1 to
-                           via3 and their met2 and met3 pads out of every emq_cmp42_1
+PRE_GLOBAL_ROUTE_TCL       ``block/flow/pre_route.tcl`` fixes every emq_cmp42_1 in place
+                           (FIRM), takes the power grid's via1 to via3 and their met2
+                           and met3 pads out of it, and checks that both supply nets
+                           are still in one piece
 CORE_MARGIN = 2            at 1 um the pin placer put a met3 pin 0.025 um from the power
                            grid's via stack at the core edge (met3.2)
 CORE_UTILIZATION = 35      with PLACE_DENSITY 0.55
@@ -99,38 +102,45 @@ met3 inside the cell, and a 20.24 um cell always lies under one of the straps, w
 13.57 um apart. On the first run the stacks at x = 43.01 um shorted the internal nets h1
 and h3 of both emq_cmp42_1 to VSS (sign-off lvs) and broke met3.2 beside them. Obstructing
 met2 and met3 over the cells while pdngen runs does nothing here, since the cells have no
-place yet. So the stacks come out once placement is final, just before global routing.
-The met4 strap still crosses the cell, and every rail keeps its stacks on the other straps
-of its net, 27.14 um apart. ORFS's final connectivity check (PSM) confirms that both
-supply nets are in one piece.
+place yet. So the stacks come out just before global routing. The global route step still
+legalises placement after its repairs, so each emq_cmp42_1 is made FIRM first. The met4
+strap still crosses the cell, and a rail keeps its stacks on the other straps of its net,
+27.14 um apart. That fails where cells sit under every strap of a rail's net: in this
+core each net has two straps, and every place between two taps that fits emq_cmp42_1 lies
+under a VSS strap, so two of them side by side on one row pair cut that pair's VGND rails
+off. ``check_power_grid`` runs on both nets at the end of the hook and stops the flow
+there, and ``tests/block_flow.test.sh`` holds a case of exactly that. In the column the
+two instances sit on separate row pairs, and PSM finds both nets in one piece after the
+hook and again in the final report.
 
 The detailed router dropped its own via1 onto the SET_B pin of six flip-flops, on the
 pin's met1 where the cell already has its two via1 cuts, and the merged cuts broke via.1a
 and via.2. Magic 8.3.629 writes no cut layers into a LEF, so the router could not see them.
 ``template/lef_cuts.py`` now adds every mcon, via1 and via2 cut of a cell's GDS that lies
-inside its outline to the OBS of its LEF, and the committed LEFs carry them.
+inside its outline to its LEF, into the PORT of the pin whose metal it meets or else
+into the OBS, and the committed LEFs carry them.
 
 Results
 -------
 
-All figures are from ``make block block-test block-timing`` at commit 5f36e86, on 8 cores
-with nothing else running.
+All figures are from ``make block block-test block-timing`` at commit 8dd9242, on 8 cores
+with a CI run of another clone sharing them.
 
 ===========================  ===========================================
 item                         value
 ===========================  ===========================================
 die                          69.715 by 69.715 um
 core                         4,086 um2, from (2.30, 2.72)
-cell area                    1,643 um2 (40% of the core), taps included
+cell area                    1,647 um2 (40% of the core), taps included
 emq_dfbbp_1                  20
 emq_cmp42_1                  2
 emq_mux2_1                   3
 emq_xnx2_1                   2
 emq_xnx2b_1                  1
-kit cells with a function    3 clkbuf_8 (clock tree), 1 inv_2 (clock tree
-                             load), 1 conb_1 (SET_B tie)
-kit taps and fill            69 tapvpwrvgnd_1, 337 fill
-flow wall time               167 s, synthesis to final GDS
+kit cells with a function    3 clkbuf_8 (clock tree), 1 clkinvlp_4 (clock
+                             tree load), 1 conb_1 (SET_B tie)
+kit taps and fill            69 tapvpwrvgnd_1, 341 fill
+flow wall time               149 s, synthesis to final GDS
 ===========================  ===========================================
 
 OpenSTA (``block/timing.tcl``) reads the final netlist, the kit's Liberty and ours at the
@@ -140,8 +150,8 @@ platform's rules. Both corners use that one extraction. The clock is propagated.
 ======  =================  ====================  ================  ===================
 corner  worst setup slack  setup path            worst hold slack  hold path
 ======  =================  ====================  ================  ===================
-tt      6.771 ns           pp4_reg to carry_reg 0.463 ns          cin2_reg to sum_reg
-ss      4.516 ns           pp4_reg to sum_reg    0.776 ns          cin2_reg to sum_reg
+tt      6.762 ns           pp4_reg to carry_reg  0.457 ns          cin2_reg to sum_reg
+ss      4.513 ns           pp4_reg to sum_reg    0.766 ns          cin2_reg to sum_reg
 ======  =================  ====================  ================  ===================
 
 The longest path at ss runs from pp4_reg through b_xor12/X_N, b_parity_mux, b_sum_xor
@@ -149,30 +159,47 @@ and the S output of c_cmp42 to sum_reg. The slowest step is c_cmp42's X2 to S, 2
 driven by the 0.94 ns ramp that b_sum_xor's X_N inverter makes on c_cmp42's pass-gate input
 (24 fF). The worst path through a pass-gate output is the same path through b_xor12/X,
 which makes its 0.41 ns falling edge on 12 fF of multiplexer inputs, with a slack of
-4.64 ns at ss. Through b_xor34/X the slack is 4.60 ns. Those two outputs are
+4.64 ns at ss. Through b_xor34/X the slack is 4.59 ns. Those two outputs are
 characterised from an ideal ramp on the input, where here they are driven by a
 flip-flop's Q with a 0.30 ns ramp at ss, so their delays are the least certain figures
-in the path. With over 4.5 ns of slack at ss the block has room for the error. The
-reset meets recovery with 8.24 ns (tt) and removal with 1.15 ns (ss) at least. The 21
-drivers that the report lists without parasitics are the outputs left open (14 Q_N and
-cin1_reg's Q, b_xor34/X_N, b_sum_xor/X, the tie's LO and the clock tree's dummy load).
+in the path. The input capacitance of a pass-gate input is the largest seen at the
+smallest load (the characterisation document), so the load behind an open pass gate is
+not in it either. With over 4.5 ns of slack at ss the block has room for these errors.
+The reset meets recovery with 8.24 ns (tt) and removal with 1.15 ns (ss) at least.
+``check_setup`` finds no untimed endpoint and no unclocked register, and the script
+fails if it does. The 21 drivers that the report lists without parasitics are the
+outputs left open: 16 Q_N, cin1_reg's Q, b_xor34/X_N, b_sum_xor/X, the tie's LO and the
+clock tree's dummy load.
+
+The timing has limits that a signed-off block would not. One extraction with the
+platform's nominal rules serves both corners, there is no fast corner for hold, and the
+input delay has no separate minimum. The specification names tt and ss only.
 
 Function
 --------
 
 ``block/tb/column_tb.v`` applies every pattern of the 13 inputs (8,192 vectors, all-zero
-and all-one among them) after a reset, one per clock, and compares every output two
-edges later with ``block/tb/column_model.v``, a behavioural model that computes each
-compressor from its equations. It also holds the model's outputs to the column's
-arithmetic. ``make block-test`` runs it with Icarus Verilog on the netlist that Yosys
-writes (``1_2_yosys.v``) and on the final one (``6_final.v``), with our models and their
-specify delays and the kit's functional models. Both pass.
+and all-one among them) after a reset, one per clock, then asserts the reset again
+between two edges with every register at one, and releases it. At every falling edge
+from the first reset on it compares the outputs with ``!==`` against
+``block/tb/column_model.v``, a behavioural model that computes each compressor from its
+equations, so an X or a register that keeps its value through a reset is a mismatch. It
+also holds the model's outputs to the column's arithmetic. ``make block-test`` runs it
+with Icarus Verilog on the netlist that Yosys writes (``1_2_yosys.v``) and on the final
+one (``6_final.v``), with our models and their specify delays (``-gspecify``) and the
+kit's functional models, which have none. It is a check of function, and the clock tree
+has no delay in it. Both netlists pass.
 
-``tests/block_swap.test.sh`` applies ``tests/faults/column_swap.patch`` to a copy of the
-RTL. The patch swaps X3 and X4 of compressor a, and the testbench then reports 2,048
-mismatches. Note that the arithmetic check alone misses that swap, since the compressor
-still counts correctly. Only the model, which knows which input feeds which equation,
-sees it.
+``tests/block_faults.test.sh`` applies each planted patch of the column to a copy of the
+RTL. ``column_swap`` swaps X3 and X4 of compressor a, and the testbench reports 2,048
+mismatches. The arithmetic check alone misses that swap, since the compressor still
+counts correctly, and only the model, which knows which input feeds which equation, sees
+it. ``column_reset_open`` ties RESET_B of pp0_reg high, and the first compare after the
+second reset fails.
+
+The column is a test vehicle for the cells. In a multiplier built from such columns, a
+column's ``cin`` would come from its neighbour's registers one clock after its own
+``pp``, and the testbench, which takes each column on its own, says nothing about that.
 
 Sign-off
 --------
