@@ -1,5 +1,4 @@
-# column: ORFS design configuration on the sky130hd platform, with the emq cells as the
-# block's macros-by-name. `make block` at the project's root sets EMQ_ROOT and WORK_HOME.
+# column: ORFS on the sky130hd platform; `make block` sets EMQ_ROOT and WORK_HOME
 export DESIGN_NAME = column
 export DESIGN_NICKNAME = column
 export PLATFORM = sky130hd
@@ -18,7 +17,7 @@ export ADDITIONAL_LIBS = $(EMQ_ROOT)/lib/emq_tt_025C_1v80.lib
 # flip-flops and latches are kept out so that every register is ours
 export DONT_USE_CELLS += $(EMQ_CELLS) \
     sky130_fd_sc_hd__df* sky130_fd_sc_hd__edf* sky130_fd_sc_hd__sdf* \
-    sky130_fd_sc_hd__sedf* sky130_fd_sc_hd__dl* sky130_fd_sc_hd__sdl*
+    sky130_fd_sc_hd__sedf* sky130_fd_sc_hd__dlx* sky130_fd_sc_hd__dlr*
 
 # floorplan: the pin placer keeps a met3 pin off the power grid's via stacks at the
 # core edge only with 2 um of margin (met3.2)
