@@ -123,8 +123,8 @@ into the OBS, and the committed LEFs carry them.
 Results
 -------
 
-All figures are from ``make block block-test block-timing`` at commit 8dd9242, on 8 cores
-with a CI run of another clone sharing them.
+All figures are from ``make block block-test block-timing`` at commit 10c7988, on 8 cores
+with nothing else running.
 
 ===========================  ===========================================
 item                         value
@@ -140,7 +140,7 @@ emq_xnx2b_1                  1
 kit cells with a function    3 clkbuf_8 (clock tree), 1 clkinvlp_4 (clock
                              tree load), 1 conb_1 (SET_B tie)
 kit taps and fill            69 tapvpwrvgnd_1, 341 fill
-flow wall time               149 s, synthesis to final GDS
+flow wall time               130 s, synthesis to final GDS (145 core-seconds)
 ===========================  ===========================================
 
 OpenSTA (``block/timing.tcl``) reads the final netlist, the kit's Liberty and ours at the
