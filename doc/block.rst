@@ -99,7 +99,7 @@ Two problems showed up only in the routed block, and both are fixed at their sou
 The power grid is built at the floorplan, before any cell is placed, with a via stack
 from each met4 strap down to every met1 rail it crosses. emq_cmp42_1 routes on met2 and
 met3 inside the cell, and a 20.24 um cell always lies under one of the straps, which are
-13.57 um apart. On the first run the stacks at x = 43.01 um shorted the internal nets h1
+13.57 um apart. In the first routed run the stacks at x = 43.01 um shorted the internal nets h1
 and h3 of both emq_cmp42_1 to VSS (sign-off lvs) and broke met3.2 beside them. Obstructing
 met2 and met3 over the cells while pdngen runs does nothing here, since the cells have no
 place yet. So the stacks come out just before global routing. The global route step still
