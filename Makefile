@@ -33,7 +33,7 @@ lef: $(LEF)
 # One Magic run per cell writes its .mag, GDS and LEF. Magic's DRC count is printed
 # and never stops the build: sign-off's DRC is the gate, and a planted fault must build.
 # Magic 8.3.629 writes no cut layers into a LEF, so template/lef_cuts.py adds the cuts
-# of the GDS as obstructions, for a router's vias to keep clear of.
+# of the GDS, to their pins or as obstructions, for a router's vias to see.
 define cell_rule
 $(BUILD)/gds/$(1).gds $(BUILD)/lef_magic/$(1).lef &: cells/$(1)/$(1).tcl $(TEMPLATE)
 	@mkdir -p $(BUILD)/log
@@ -122,7 +122,7 @@ BLOCK_MODELS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v) $(KIT_HD)/veril
 
 block-test: $(BLOCK)/test_synth.txt $(BLOCK)/test_final.txt
 
-$(BLOCK)/test_%.txt: $(BLOCK_RESULTS)/6_final.gds block/tb/column_tb.v block/tb/column_model.v
+$(BLOCK)/test_%.txt: $(BLOCK_RESULTS)/6_final.gds block/tb/column_tb.v block/tb/column_model.v $(BLOCK_MODELS)
 	iverilog -g2012 -gspecify -DFUNCTIONAL -DUNIT_DELAY= -o $(BLOCK)/test_$*.vvp \
 		block/tb/column_tb.v block/tb/column_model.v $(BLOCK_NETLIST_$*) $(BLOCK_MODELS) \
 		> $(BLOCK)/test_$*.log 2>&1 || { cat $(BLOCK)/test_$*.log; exit 1; }
@@ -130,12 +130,14 @@ $(BLOCK)/test_%.txt: $(BLOCK_RESULTS)/6_final.gds block/tb/column_tb.v block/tb/
 	@grep '^column_tb:' $(BLOCK)/test_$*.log | sed 's/^/emq: $* netlist: /'
 	@grep -q '^column_tb: PASS' $(BLOCK)/test_$*.log && cp $(BLOCK)/test_$*.log $@
 
+.SECONDEXPANSION:
+
 # OpenSTA at tt and ss on the final netlist with its parasitics; block/slack.tcl fails
 # on a negative slack or a missing report line
 block-timing: $(CORNERS:%=$(BLOCK)/timing_%.txt) block/slack.tcl
 	tclsh block/slack.tcl $(foreach corner,$(CORNERS),$(corner)=$(BLOCK)/timing_$(corner).txt)
 
-$(BLOCK)/timing_%.txt: $(BLOCK_RESULTS)/6_final.gds block/timing.tcl
+$(BLOCK)/timing_%.txt: $(BLOCK_RESULTS)/6_final.gds block/timing.tcl lib/$$(LIBRARY_$$*).lib
 	EMQ_CORNER=$* EMQ_LIBERTY="$(KIT_LIBERTY_$*) lib/$(LIBRARY_$*).lib" \
 		EMQ_NETLIST=$(BLOCK_RESULTS)/6_final.v EMQ_SPEF=$(BLOCK_RESULTS)/6_final.spef \
 		EMQ_SDC=block/constraint.sdc sta -no_init -no_splash -exit block/timing.tcl \

@@ -33,7 +33,7 @@ export TAPCELL_TCL = $(EMQ_ROOT)/block/flow/tapcell.tcl
 # their supplies and, for the flip-flops, while CTS connects their clock
 export PRE_FLOORPLAN_TCL = $(EMQ_ROOT)/block/flow/dont_touch.tcl
 export PRE_PDN_TCL = $(EMQ_ROOT)/block/flow/pre_pdn.tcl
-export POST_PDN_TCL = $(EMQ_ROOT)/block/flow/post_pdn.tcl
+export POST_PDN_TCL = $(EMQ_ROOT)/block/flow/dont_touch.tcl
 export PRE_CTS_TCL = $(EMQ_ROOT)/block/flow/pre_cts.tcl
 export POST_CTS_TCL = $(EMQ_ROOT)/block/flow/post_cts.tcl
 

@@ -22,20 +22,21 @@ delays=$(grep -h '=> X)' "$root/cells/emq_xnx2_1/emq_xnx2_1.v" "$root/cells/emq_
     | sed 's/.*= (\(.*\), \(.*\));/\1 \2/' | tr ' ' '\n')
 hand=$(echo "$delays" | awk 'NR == 1 { max = $1; min = $1 } { if ($1 > max) max = $1; if ($1 < min) min = $1 }
     END { printf "emq: corner tt setup_slack_ns %.3f hold_slack_ns %.3f", 6 - max, 4 + min }')
-if timing "$cases/block_sta_case.spef"; then
+tclsh "$cases/block_sta_case_spef.tcl" "$work/case.spef"
+if timing "$work/case.spef"; then
     expect "the case's slack equals the hand calculation from the table centres" "$(grep '^emq: corner' "$work/timing.txt")" "$hand"
     expect "the worst path through the pass-gate output of emq_xnx2b_1 is named" \
         "$(grep -c '== worst setup path through b_xor34/X (pass-gate output)' "$work/timing.txt")" 1
 else
     echo "FAIL block_timing: the case did not run: $(tail -3 "$work/timing.txt")"
 fi
-if timing "$cases/missing.spef"; then
+if timing "$work/missing.spef"; then
     echo "FAIL block_timing: a missing parasitics file passed"
 else
     expect "a missing parasitics file fails" "$(grep -c 'no file' "$work/timing.txt")" 1
 fi
 
-if timing "$cases/block_sta_case.spef" "$cases/block_sta_case_untimed.sdc"; then
+if timing "$work/case.spef" "$cases/block_sta_case_untimed.sdc"; then
     echo "FAIL block_timing: outputs without an output delay passed"
 else
     expect "outputs without an output delay fail" "$(grep -c 'check_setup found an untimed endpoint' "$work/timing.txt")" 1
