@@ -1,6 +1,6 @@
 # emq: SKY130 standard cells from the 4:2 compressor papers, and their library QA kit
 
-CELLS := emq_xnx2_1 emq_xnx2b_1 emq_mux2_1 emq_cmp42_1 emq_dfbbp_1
+LIBRARY_CELLS := emq_xnx2_1 emq_xnx2b_1 emq_mux2_1 emq_cmp42_1 emq_dfbbp_1
 BUILD := build
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -16,19 +16,20 @@ CORNERS := tt ss
 LIBRARY_tt := emq_tt_025C_1v80
 LIBRARY_ss := emq_ss_100C_1v60
 
-GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
-LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
-NETLISTS := $(CELLS:%=$(BUILD)/extracted/%.spice)
+CELL_GDS := $(LIBRARY_CELLS:%=$(BUILD)/gds/%.gds)
+CELL_LEF := $(LIBRARY_CELLS:%=$(BUILD)/lef/%.lef)
+NETLISTS := $(LIBRARY_CELLS:%=$(BUILD)/extracted/%.spice)
 LIBERTY := $(foreach corner,$(CORNERS),$(BUILD)/lib/$(LIBRARY_$(corner)).lib)
-MODELS := $(CELLS:%=$(BUILD)/verilog/%.v)
+MODELS := $(LIBRARY_CELLS:%=$(BUILD)/verilog/%.v)
 
-.PHONY: all layout lef char verilog views test check signoff extract block block-test block-timing clean
+.PHONY: all layout lef char verilog views test check signoff extract block block-test block-timing \
+	qa qa-kit qa-compare kit-review clean
 
-all: layout lef
+all: layout lef qa
 
-layout: $(GDS)
+layout: $(CELL_GDS)
 
-lef: $(LEF)
+lef: $(CELL_LEF)
 
 # One Magic run per cell writes its .mag, GDS and LEF. Magic's DRC count is printed
 # and never stops the build: sign-off's DRC is the gate, and a planted fault must build.
@@ -42,7 +43,7 @@ $(BUILD)/gds/$(1).gds $(BUILD)/lef_magic/$(1).lef &: cells/$(1)/$(1).tcl $(TEMPL
 		|| { cat $(BUILD)/log/$(1).layout.log; exit 1; }
 	@grep '^emq:' $(BUILD)/log/$(1).layout.log
 endef
-$(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
+$(foreach cell,$(LIBRARY_CELLS),$(eval $(call cell_rule,$(cell))))
 
 $(BUILD)/lef/%.lef: $(BUILD)/lef_magic/%.lef $(BUILD)/gds/%.gds template/lef_cuts.py
 	@mkdir -p $(BUILD)/lef
@@ -61,14 +62,14 @@ $(BUILD)/char/$(1)/$(2)/$(3)/result.txt: $(BUILD)/extracted/$(2).spice $(CHARACT
 	@tclsh char/char.tcl deck $(SPEC) $(1) $(2) $(3) $(BUILD)/char/$(1)/$(2)/$(3)/deck.sp
 	@char/run.sh $(BUILD)/char/$(1)/$(2)/$(3)
 endef
-$(foreach cell,$(CELLS),$(eval PARTS_$(cell) := $(shell tclsh char/char.tcl parts $(cell))))
-$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(foreach part,$(PARTS_$(cell)),\
+$(foreach cell,$(LIBRARY_CELLS),$(eval PARTS_$(cell) := $(shell tclsh char/char.tcl parts $(cell))))
+$(foreach corner,$(CORNERS),$(foreach cell,$(LIBRARY_CELLS),$(foreach part,$(PARTS_$(cell)),\
 	$(eval $(call deck_rule,$(corner),$(cell),$(part))))))
 
-results = $(foreach cell,$(CELLS),$(foreach part,$(PARTS_$(cell)),$(BUILD)/char/$(1)/$(cell)/$(part)/result.txt))
+results = $(foreach cell,$(LIBRARY_CELLS),$(foreach part,$(PARTS_$(cell)),$(BUILD)/char/$(1)/$(cell)/$(part)/result.txt))
 
 define liberty_rule
-$(BUILD)/lib/$(LIBRARY_$(1)).lib: $(call results,$(1)) $(LEF)
+$(BUILD)/lib/$(LIBRARY_$(1)).lib: $(call results,$(1)) $(CELL_LEF)
 	tclsh char/char.tcl liberty $(SPEC) $(1) $(BUILD)/char/$(1) $$@
 endef
 $(foreach corner,$(CORNERS),$(eval $(call liberty_rule,$(corner))))
@@ -79,15 +80,16 @@ define verilog_rule
 $(BUILD)/verilog/$(1).v: cells/$(1)/$(1).functional.v $(BUILD)/lib/$(LIBRARY_tt).lib $(CHARACTERISER)
 	tclsh char/char.tcl verilog $(1) $(BUILD)/lib/$(LIBRARY_tt).lib $$@
 endef
-$(foreach cell,$(CELLS),$(eval $(call verilog_rule,$(cell))))
+$(foreach cell,$(LIBRARY_CELLS),$(eval $(call verilog_rule,$(cell))))
 
 verilog: $(MODELS)
 
 # committed copies of the generated views; run after a change, never in CI
-views: $(LEF) $(LIBERTY) $(MODELS)
-	@for cell in $(CELLS); do cp $(BUILD)/lef/$$cell.lef cells/$$cell/$$cell.lef; done
-	@for cell in $(CELLS); do cp $(BUILD)/verilog/$$cell.v cells/$$cell/$$cell.v; done
+views: $(CELL_LEF) $(LIBERTY) $(MODELS) qa
+	@for cell in $(LIBRARY_CELLS); do cp $(BUILD)/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+	@for cell in $(LIBRARY_CELLS); do cp $(BUILD)/verilog/$$cell.v cells/$$cell/$$cell.v; done
 	@mkdir -p lib && cp $(LIBERTY) lib/
+	@mkdir -p reports && cp $(BUILD)/qa/summary.txt reports/qa_summary.txt
 
 # The block: one column of an 8 by 8 multiplier's reduction tree, through ORFS on the
 # sky130hd platform from synthesis to the final GDS, with our LEF and GDS as drawn now
@@ -104,7 +106,7 @@ block: $(BLOCK_RESULTS)/6_final.gds
 
 $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.v \
 $(BLOCK_RESULTS)/6_final.spef $(BLOCK_RESULTS)/1_2_yosys.v &: \
-		$(BLOCK_SOURCES) $(GDS) $(LEF) lib/$(LIBRARY_tt).lib
+		$(BLOCK_SOURCES) $(CELL_GDS) $(CELL_LEF) lib/$(LIBRARY_tt).lib
 	@rm -rf $(BLOCK)/results $(BLOCK)/logs $(BLOCK)/objects $(BLOCK)/reports
 	@mkdir -p $(BLOCK)
 	@start=$$(date +%s); cd $(BLOCK) && env -u MAKEFLAGS -u MFLAGS EMQ_ROOT=$(CURDIR) \
@@ -118,7 +120,7 @@ $(BLOCK_RESULTS)/6_final.spef $(BLOCK_RESULTS)/1_2_yosys.v &: \
 # the behavioural model, with our models (with specify) and the kit's.
 BLOCK_NETLIST_synth := $(BLOCK_RESULTS)/1_2_yosys.v
 BLOCK_NETLIST_final := $(BLOCK_RESULTS)/6_final.v
-BLOCK_MODELS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v) $(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v
+BLOCK_MODELS := $(foreach cell,$(LIBRARY_CELLS),cells/$(cell)/$(cell).v) $(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v
 
 block-test: $(BLOCK)/test_synth.txt $(BLOCK)/test_final.txt
 
@@ -144,6 +146,63 @@ $(BLOCK)/timing_%.txt: $(BLOCK_RESULTS)/6_final.gds block/timing.tcl lib/$$(LIBR
 		> $@.part 2>&1 || { cat $@.part; exit 1; }
 	@mv $@.part $@
 
+# QA kit: qa/run.tcl in Magic on a GDS and its cells, one report per cell and check
+# under the output folder, then qa/summary.tcl gathers and judges them. The runner
+# exits 1 on a finding and 2 when a check cannot run; only the latter stops its rule,
+# so the summary step sees every cell. Our cells are judged with their committed LEF.
+QA_SOURCES := $(wildcard qa/*.tcl)
+QA_RUN := $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) qa/run.tcl
+KIT_GDS := $(KIT_HD)/gds/sky130_fd_sc_hd.gds
+KIT_LEFS := $(KIT_HD)/lef/sky130_fd_sc_hd.lef $(KIT_HD)/lef/sky130_ef_sc_hd.lef
+COMPARE_CELLS := $(foreach cell,xnor2_1 mux2_1 fa_1 dfbbp_1 dfrtp_1 dfstp_1 tapvpwrvgnd_1,sky130_fd_sc_hd__$(cell))
+QA_BATCHES ?= 16
+CELLS ?= $(LIBRARY_CELLS)
+
+# run_qa OUT LOG ARGUMENTS: the runner, its log kept, a status of 2 fatal
+define run_qa
+	@mkdir -p $(1) $(BUILD)/log
+	@$(QA_RUN) $(3) > $(2) 2>&1; status=$$?; \
+		if [ $$status -gt 1 ]; then cat $(2); echo "emq: the QA kit could not run, log in $(2)"; exit 1; fi
+endef
+
+ifeq ($(GDS),)
+qa: $(CELLS:%=$(BUILD)/qa/%/summary.txt)
+	@tclsh qa/summary.tcl $(BUILD)/qa $(CELLS)
+
+define qa_rule
+$(BUILD)/qa/$(1)/summary.txt: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).lef cells/$(1)/$(1).cdl $(QA_SOURCES)
+	$$(call run_qa,$(BUILD)/qa,$(BUILD)/log/$(1).qa.log,--lef cells/$(1)/$(1).lef --schematic cells/$(1)/$(1).cdl $(BUILD)/gds/$(1).gds $(BUILD)/qa $(1))
+endef
+$(foreach cell,$(LIBRARY_CELLS),$(eval $(call qa_rule,$(cell))))
+else
+# another group's cells: make qa GDS=FILE LEF="FILES" CELLS="..." [CDL=FILE]
+QA_OTHER := $(BUILD)/qa-$(basename $(notdir $(GDS)))
+qa:
+	$(call run_qa,$(QA_OTHER),$(QA_OTHER)/run.log,$(foreach lef,$(LEF),--lef $(lef)) $(if $(CDL),--schematic $(CDL)) $(GDS) $(QA_OTHER) $(CELLS))
+	@tclsh qa/summary.tcl $(QA_OTHER) $(CELLS)
+endif
+
+# the kit's hd library in batches, each Magic reading the GDS once; findings are
+# reported, and only a check that cannot run fails
+qa-kit: $(foreach batch,$(shell seq 1 $(QA_BATCHES)),$(BUILD)/qa-kit/batch-$(batch).done)
+	@tclsh qa/summary.tcl --fail-on error --gds $(KIT_GDS) $(BUILD)/qa-kit
+
+$(BUILD)/qa-kit/batch-%.done: $(QA_SOURCES)
+	$(call run_qa,$(BUILD)/qa-kit,$(BUILD)/qa-kit/batch-$*.log,--all --batch $*/$(QA_BATCHES) $(foreach lef,$(KIT_LEFS),--lef $(lef)) $(KIT_GDS) $(BUILD)/qa-kit)
+	@touch $@
+
+# the findings on the kit's cells as a document, after make qa-kit; not in CI
+kit-review: qa-kit
+	tclsh qa/kit_review.tcl $(BUILD)/qa-kit "make qa-kit at commit $$(git rev-parse --short HEAD)" > doc/kit_review.md
+
+# the six comparison cells and the tap cell, as CI runs them
+qa-compare: $(BUILD)/qa-compare/run.done
+	@tclsh qa/summary.tcl --fail-on error $(BUILD)/qa-compare $(COMPARE_CELLS)
+
+$(BUILD)/qa-compare/run.done: $(QA_SOURCES)
+	$(call run_qa,$(BUILD)/qa-compare,$(BUILD)/qa-compare/run.log,$(foreach lef,$(KIT_LEFS),--lef $(lef)) $(KIT_GDS) $(BUILD)/qa-compare $(COMPARE_CELLS))
+	@touch $@
+
 test:
 	@bash tests/run
 
@@ -152,7 +211,7 @@ signoff: layout
 
 # What CI runs; each stage prints its wall time. Characterisation starts as each cell's
 # layout is extracted, and the block as soon as every layout is built, so both share the
-# layout stage.
+# layout stage. The QA kit then judges our cells and the seven kit cells.
 check:
 	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory test || status=$$?; \
 	echo "emq: stage test took $$(( $$(date +%s) - start )) s"; exit $$status
@@ -162,6 +221,8 @@ check:
 	@awk '{ cpu += $$3 + $$4; decks++; if (decks == 1 || $$1 < first) first = $$1; if ($$2 > last) last = $$2 } \
 	END { printf "emq: characterisation took %.0f core-seconds in %d decks, %.0f s from the first deck to the last\n", \
 	cpu, decks, last - first }' $(BUILD)/char/*/*/*/cpu.txt
+	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory qa qa-compare || status=$$?; \
+	echo "emq: stage QA took $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); $(SIGNOFF) run signoff/emq.toml; status=$$?; \
 	echo "emq: stage sign-off took $$(( $$(date +%s) - start )) s"; exit $$status
 
