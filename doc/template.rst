@@ -171,9 +171,21 @@ pad gives points at y = 1.19 for each track it covers, unless another net's met1
 or channel level comes within 0.14 um of the via. Where a pad has only one track, the
 source widens it to two (``emq::pin_pad``) or adds a finger into the channel.
 
-Magic's ``lef write`` puts every li and met1 piece of a pin's net into its LEF pin. A
-pin net in several pieces, joined through poly or met1, therefore takes a label on each
-piece, so that every LEF pin rectangle lies inside a labelled shape. Magic 8.3.629 leaves
+Magic's ``lef write`` puts every li, met1, met2 and met3 piece of a pin's net into its
+LEF pin, and the QA kit's LEF check wants every LEF pin rectangle inside a labelled
+shape. ``emq::label_pieces`` therefore labels, as the last step of every cell, each piece
+of a signal pin's net that the source left without a label. It finds the pieces the way
+the QA kit does, from the GDS layers that Magic generates with each net taken out in
+turn, and prints how many it labelled (11 in emq_dfbbp_1 and 13 in emq_cmp42_1 when the
+QA kit landed).
+The li rails carry their own VGND and VPWR labels for the same reason.
+
+A label must lie wholly on its own layer's paint, contacts left out. Magic otherwise cuts
+the label back to the part that does, or moves it onto the contact, and writes the GDS
+text in the middle of what is left. A label of SET_B on emq_dfbbp_1 came out 0.5 nm off
+the manufacturing grid that way. ``emq::settle_label`` moves such a label onto the
+nearest rectangle of that paint within the same shape. None of this changes a LEF, a
+netlist or a device. Magic 8.3.629 leaves
 every cut layer out of the LEF, and in the block the router then dropped its own via1 onto
 a pin's met1 right where the cell has its via1 pair, merging the cuts into shapes that
 break via.1a. ``template/lef_cuts.py`` therefore reads the cell's GDS and adds each mcon,

@@ -17,6 +17,8 @@ proc emq::cell_begin {name sites cdl} {
     schematic_read $cdl $name
     port_order $schematic(ports)
     chains_reset
+    set emq::pin_labels {}
+    set emq::cell_name $name
     magic::drc off
 
     # the standard-cell device types are locked in the kit's tech file
@@ -39,6 +41,7 @@ proc emq::cell_open {name caller} {
 
 proc emq::cell_end {name} {
     power_pins
+    label_pieces $name
     cell_write $name {}
     drc_report $name
 }
@@ -110,6 +113,8 @@ proc emq::compound_begin {name sites cdl} {
     schematic_read $cdl $name
     set schematic(final) 0
     port_order $schematic(ports)
+    set emq::pin_labels {}
+    set emq::cell_name $name
     magic::drc off
     magic::tech unlock scnfet
     magic::tech unlock scpfethvt
@@ -212,6 +217,7 @@ proc emq::compound_end {} {
     }
     set name [dict get $compound name]
     power_pins 2
+    label_pieces $name
     cell_write $name [dict get $compound tiles]
     drc_report $name
 }
