@@ -72,7 +72,8 @@ Review of the plan
      - serious
      - Access points are met1 y tracks crossing li x tracks, both fixed to the cell.
        Cell sources place pins on li tracks.
-     - Not yet run: comes with the QA pin-access check and the pin-off-track fault.
+     - The QA pin-access check, ``tests/qa_units.test.tcl`` and ``tests/qa_run.test.sh``
+       (a hand count), and the fault ``pin_off_track``.
    * - 8
      - A build that copies generated LEF over the committed file makes ``[[rebuilt]]``
        compare a file with itself.
@@ -87,8 +88,8 @@ Review of the plan
      - serious
      - Check the name against the GDS, require a boundary and a pin, fail a check
        with no items.
-     - Not yet run: comes with the QA kit. ``tests/bands.test.sh`` already fails a
-       cell name that the GDS lacks.
+     - ``tests/qa_run.test.sh``: a name the GDS lacks, a cell with no boundary and one
+       with no pin each give ``load FAIL``, and a check with no item is an error.
    * - 10
      - A build that stops on Magic's DRC count cannot build the nwell-notch fault.
      - serious
@@ -130,7 +131,8 @@ Both cases held for the plan. Neither part is built yet, so the rule is written 
      - serious
      - ``make qa`` and ``make qa-kit`` take the LEF and run sign-off's lef group for
        the named cells, and fail on a missing LEF.
-     - ``req:case:qa_lef``.
+     - ``tests/qa_run.test.sh``: a missing LEF fails sign-off's item and the kit's
+       pin shapes item.
 
 Review of the template change
 -----------------------------
@@ -179,7 +181,7 @@ files and Magic, KLayout and tclsh in a scratch folder.
        built cells: S of emq_mux2_1 and A of emq_xnx2b_1 keep two points each at
        y = 1.53 through their fingers, and A of emq_xnx2_1 keeps four.
      - A one-off KLayout count on this commit's LEF, not committed. The lasting check
-       is the QA pin-access check (``req:qa:pin_access``).
+       is the QA pin-access check, run on every cell in CI.
    * - 17
      - Magic writes every li and met1 piece of a pin's net into its LEF pin, and the
        pieces joined through poly or met1 carried no label, so their rectangles lay
@@ -187,8 +189,8 @@ files and Magic, KLayout and tclsh in a scratch folder.
      - serious
      - A label on every piece of S, A, B and X.
      - A one-off KLayout check on this commit found no unlabelled pin rectangle, where
-       it found 5, 24 and 22 before. The lasting check is the QA LEF item
-       (``req:qa:lef_gds``).
+       it found 5, 24 and 22 before. The QA LEF item now checks it in every CI run, and
+       the template labels every piece itself (QA kit review below).
    * - 18
      - The routing table let NMOS-level met1 pass a met1 bar, which lands at the same
        height, and the two nets would short.
@@ -205,7 +207,8 @@ files and Magic, KLayout and tclsh in a scratch folder.
        would miss the planted LEF SIZE fault, which patches the committed LEF.
      - minor
      - ``make qa`` checks the committed ``cells/NAME/NAME.lef``.
-     - Not yet run: comes with the QA kit.
+     - The fault ``width_off_site``, whose committed LEF keeps 14 sites, fails
+       sign-off's size item in ``make qa``.
 
 Review of the device chains
 ---------------------------
@@ -293,8 +296,8 @@ kit's poly across a row edge.
      - minor
      - The rule now counts met1 at pad and channel level within 0.14 um of the via. The
        lasting check is the QA pin-access check.
-     - ``req:qa:pin_access``. A one-off KLayout count on the three cells of this commit
-       finds two access points or more on every signal pin.
+     - The QA pin-access check, which finds two access points or more on every signal
+       pin of every cell (``reports/qa_summary.txt``).
 
 The reviewer also found kit li 0.18 um from our VPWR rail li across the edge of
 sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 and five other lpflow cells, under
@@ -567,3 +570,66 @@ by a run, the rest by reasoning.
      - minor
      - The document calls the column a test vehicle for the cells.
      - The block document.
+
+Review of the QA kit, part one
+------------------------------
+
+The runner and its grid, pin-access and LEF checks went to one reviewer with the
+requirements, the plan's QA kit section and ``doc/qa_kit.rst``. The reviewer ran the kit
+on our cells and the kit's, painted cells in Magic, and wrote GDS record by record. Hand
+counts of access points held on ten pins of xnor2_1, mux2_1, inv_1, diode_2, tap_1,
+emq_mux2_1 and emq_dfbbp_1, and so did every case in the document, the two faults, and
+the reading of every limit from the kit's files. emq_cmp42_1 was being rebuilt and was
+left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 55
+     - A text outside its pin box is no port in Magic, and the kit took its pins from
+       Magic's ports alone, so RESET_B of the kit's dfbbp_1 had no grid or
+       pin-access item, and a painted cell with its label outside its box passed.
+     - serious
+     - A cell's pins are its ports, its texts on layers that have pin shapes, and its
+       LEF macro's pins. Pin access seeds from every label of the pin, port or not,
+       and the grid item fails a label outside every pin shape.
+     - ``tests/qa_run.test.sh``, qa_case_label_outside (``tests/cases/qa_records.tcl``);
+       RESET_B of dfbbp_1 in doc/kit_review.md.
+   * - 56
+     - Supply pins were told by their shapes. 35 LEF supply pins of the kit (KAPWR of
+       16 lpflow cells, VNB and VPB of tap_1, tap_2, tapvgnd_1 and tapvgnd2_1) were
+       judged as signal pins, and a signal strap crossing the middle row edge of a
+       double-height cell was taken for a rail and dropped.
+     - serious
+     - The use comes from the LEF macro. Pin access needs ``--lef``, and a cell with no
+       macro fails it.
+     - ``tests/qa_run.test.sh``, qa_case_double_strap and the missing LEF;
+       ``tests/qa_units.test.tcl``. The four tap cells and the lpflow decaps are N/A
+       in doc/kit_review.md.
+   * - 57
+     - A pin shape drawn as a GDS path 0.175 um wide on a grid centre line has its edges
+       off the grid, and passed.
+     - minor
+     - A path's points are taken with its half width either side.
+     - ``tests/qa_run.test.sh``, qa_case_path_pin.
+   * - 58
+     - A NODE element stopped the GDS reader, and with it the run of every cell in
+       that GDS.
+     - minor
+     - The reader knows NODE, and an element that ends before it begins is garbled.
+     - ``tests/qa_run.test.sh``, qa_case_node.
+   * - 59
+     - ``--only ""`` judged nothing and exited 0.
+     - minor
+     - An empty check list stops the run.
+     - ``tests/qa_run.test.sh``.
+
+The reviewer also noted that nothing in this part judges how far a wide cell's
+diffusion lies from a tap. That is the wells check's, still on the pending list as
+``req:qa:wells``.

@@ -20,9 +20,9 @@ The runner is ``qa/run.tcl``::
         qa/run.tcl [--lef FILE]... [--schematic PATH] [--only CHECKS] [--all] [--batch K/N] \
         GDS OUT [CELL ...]
 
-``--lef`` names the LEF files that hold the cells' macros, ``--schematic`` a CDL or
-SPICE file (or a path with ``{cell}``) for sign-off's lef group, which the kit's own
-cells do not need. ``--all`` takes every structure of the GDS, and ``--batch K/N``
+``--lef`` names the LEF files that hold the cells' macros, which the pin-access and LEF
+checks need, and ``--schematic`` a CDL or SPICE file (or a path with ``{cell}``) for
+sign-off's lef group, which the kit's own cells do not need. ``--all`` takes every structure of the GDS, and ``--batch K/N``
 every Nth of them from the Kth. The exit status is 0 when every item passes or is
 N/A, 1 on a finding, and 2 when a check cannot run.
 
@@ -60,12 +60,15 @@ For each cell the runner requires a boundary (Magic's FIXED_BBOX, which its GDS 
 takes from prBoundary, areaid.standardc or the pad-cell area) and at least one port
 label, then flattens the cell and reads the GDS layers that Magic generates for output
 (``cif see`` over the cell, saved with ``feedback save``). So the kit's drawn shapes
-and ours, with their contacts, read alike. Labels come from the cell's own top level.
-pwell has no output layer, so its shapes are Magic's pwell paint.
+and ours, with their contacts, read alike. Labels come from the cell's own top level,
+ports and plain labels both. pwell has no output layer, so its shapes are Magic's pwell
+paint.
 
-A pin is a supply pin when each of its labels sits on a well or on a li1 or met1 rail,
-a shape that crosses the top or bottom edge of a row. Every other pin is a signal pin.
-The GDS carries no pin use, so the kit reads it from the shapes.
+The pins of a cell are its port labels, the texts of its structure on a layer that has
+pin shapes, and the pins of its LEF macro. Magic makes no port of a text that lies
+outside its pin shape, as RESET_B of the kit's dfbbp_1 does, so its ports alone would
+leave such a pin unjudged. The GDS carries no pin use, so a signal pin is one that the
+LEF does not give USE POWER or GROUND.
 
 Every limit is read from the kit's and the platform's own files, and none is written
 in a check.
@@ -107,8 +110,8 @@ check         items
 ============  =========================================================================
 grid          origin of the boundary at 0,0; width a whole number of sites; height a
               whole number of rows; per pin, every label and pin shape (the pin-layer
-              shapes that hold one of its labels) on the manufacturing grid; pin
-              shapes that hold no label, on the grid too
+              shapes that hold one of its labels) on the manufacturing grid, and each
+              label inside a pin shape; pin shapes that hold no label, on the grid too
 pin access    per signal pin, its access points, at least two
 lef           sign-off's lef items for the cell, and per LEF pin, each of its shapes
               inside a shape that carries the pin's label
@@ -117,9 +120,11 @@ lef           sign-off's lef items for the cell, and per LEF pin, each of its sh
 Grid. The boundary is the bounding box of the cell's shapes on the GDS input's boundary
 layers, measured in the stream's own units. A double-height cell such as emq_cmp42_1
 passes with two rows. A label 1 nm off the grid fails its pin, though Magic itself
-would snap it.
+would snap it. A path's edges lie half its width from its centre line, so its points
+and its half width must all be on the grid.
 
-Pin access. An access point is a place where a met1 y track (y = 0.17 + 0.34 j) crosses
+Pin access. A cell with no LEF macro fails, since its pins' use is unknown. An access
+point is a place where a met1 y track (y = 0.17 + 0.34 j) crosses
 an li1 x track (x = 0.23 + 0.46 k) and a default L1M1 via lands with its li1 square
 inside one of the pin's li1 shapes (a li1 shape that carries one of its labels), and
 its met1 landing keeps the LEF spacing from every met1 shape of another net, the rails
@@ -156,6 +161,20 @@ text in the middle of what is left, which put a label of SET_B of emq_dfbbp_1 of
 grid. ``emq::settle_label`` moves such a label onto that paint. None of this changes a
 LEF, a netlist or a device.
 
+The kit's cells
+---------------
+
+``make qa-kit`` judges all 446 cells of the kit's hd GDS in about 20 s on 8 cores, and
+doc/kit_review.md lists every failing item, with the run that made it. Most findings are
+pin access. The kit places many pin shapes off our track grid: the A pin of inv_1 is li
+from x = 0.32 to 0.65 um, which holds the via's 0.17 um square neither at track 0.23 nor
+at 0.69, so it has no access point by this rule, though a router reaches it off the
+grid. The LEF findings are mostly pins whose LEF shapes lie on met1 while the GDS labels
+them on li (RESET_B of dfrtp_1), the tap cell's well rectangles in its supply pins, and
+double-height lpflow cells whose LEF is two rows while their GDS boundary is one. A few
+cells carry labels off the manufacturing grid (a222oi_1 at y = 0.123 um) or outside their
+pin boxes, and macro_sparecell has no boundary, so it is not judged.
+
 Tests and faults
 ----------------
 
@@ -176,6 +195,14 @@ label 1 nm right (GDS edited    that pin's grid item fails alone
 by ``qa_nudge_label.tcl``)
 pin with three, two and one     3 points (the hand count), 2 pass, 1 fails
 access points
+two rows high, a signal strap   height passes with 2 rows, and the strap is
+across the middle row edge      judged as a signal pin by its LEF use
+pin shape a GDS path 0.175 um   that pin's grid item fails
+wide (written record by record
+by ``qa_records.tcl``)
+label outside its pin box       its grid item fails, and pin access still
+                                judges the pin
+a NODE element                  read past; the cell is judged
 another net's met1 0.135 and    one point lost and the pin fails; both kept
 0.14 um from a landing
 pin on met1                     two points through M1M2_PR
@@ -187,6 +214,8 @@ LEF missing                     sign-off's item and the pin shapes item fail
 no boundary, no pin, name not   load FAIL with the reason
 in the GDS
 GDS missing or garbled          the run stops with exit status 2
+no LEF, or no check named       the run stops with exit status 2, or pin
+                                access fails for a cell with no macro
 report without its counts       the summary fails with an ERROR line
 line, or missing
 ==============================  ===============================================

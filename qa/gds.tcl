@@ -3,7 +3,7 @@
 
 namespace eval qa {
     # record types that the reader acts on
-    variable gds_elements {8 boundary 9 path 10 sref 11 aref 12 text 45 box}
+    variable gds_elements {8 boundary 9 path 10 sref 11 aref 12 text 21 node 45 box}
 }
 
 # 8-byte GDS real: sign, excess-64 base-16 exponent, 56-bit mantissa
@@ -24,7 +24,8 @@ proc qa::gds_string {body} {
 
 # Read PATH. KEEP lists the layer/datatype pairs whose shapes are kept; every text is
 # kept. Returns a dict: metres (one database unit in metres) and structures, a dict of
-# name to its kept elements, each a dict of kind, layer, datatype, xy and text.
+# name to its kept elements, each a dict of kind, layer, datatype, xy, width (of a
+# path) and text.
 proc qa::gds_read {path {keep {}}} {
     variable gds_elements
     if {![file isfile $path]} {
@@ -83,6 +84,10 @@ proc qa::gds_read {path {keep {}}} {
                 binary scan $body S datatype
                 dict set element datatype $datatype
             }
+            15 {
+                binary scan $body I width
+                dict set element width $width
+            }
             16 {
                 binary scan $body I* values
                 dict set element xy $values
@@ -91,8 +96,8 @@ proc qa::gds_read {path {keep {}}} {
                 dict set element text [gds_string $body]
             }
             17 {
-                if {$current eq "" || $element eq ""} {
-                    error "GDS $path is garbled: an element ends outside a structure"
+                if {$current eq "" || ![dict exists $element kind]} {
+                    error "GDS $path is garbled: an element ends outside a structure or before it begins"
                 }
                 set kind [dict get $element kind]
                 set pair "[dict get $element layer]/[dict get $element datatype]"
@@ -104,7 +109,7 @@ proc qa::gds_read {path {keep {}}} {
             default {
                 if {[dict exists $gds_elements $record]} {
                     set element [dict create kind [dict get $gds_elements $record] \
-                        layer "" datatype "" xy {} text ""]
+                        layer "" datatype "" xy {} width 0 text ""]
                 }
             }
         }

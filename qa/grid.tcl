@@ -59,12 +59,13 @@ proc qa::grid {cell limits gds} {
             lappend shapes $element
         }
     }
-    set limit "on the [um $grid] um manufacturing grid"
+    set limit "on the [um $grid] um manufacturing grid, each label in a pin shape"
     set owned {}
-    foreach pin [lsort -unique [lmap label [dict get $cell labels] {lindex $label 0}]] {
+    foreach pin [dict get $cell pins] {
         set points {}
         set count_labels 0
         set count_shapes 0
+        set loose ""
         foreach text $texts {
             if {[dict get $text text] ne $pin} {
                 continue
@@ -72,15 +73,22 @@ proc qa::grid {cell limits gds} {
             incr count_labels
             lappend points {*}[dict get $text xy]
             set index 0
+            set held 0
             foreach shape $shapes {
                 if {[gds_holds $shape [dict get $text xy]]} {
                     if {$index ni $owned} {
                         lappend owned $index
                     }
                     incr count_shapes
-                    lappend points {*}[dict get $shape xy]
+                    set held 1
+                    lappend points {*}[shape_points $shape]
                 }
                 incr index
+            }
+            if {!$held && $loose eq ""} {
+                lassign [dict get $text xy] x y
+                set loose [format "label at (%.4f, %.4f) um outside every pin shape" \
+                    [expr {$x * $metres * 1e6}] [expr {$y * $metres * 1e6}]]
             }
         }
         if {$count_labels == 0} {
@@ -89,10 +97,12 @@ proc qa::grid {cell limits gds} {
         }
         set off [off_grid $points $metres $grid]
         set measured "labels $count_labels, pin shapes $count_shapes"
-        if {$off eq ""} {
-            lappend items [item pass "pin $pin" "$measured, every point on the grid" $limit]
-        } else {
+        if {$off ne ""} {
             lappend items [item fail "pin $pin" "$measured, point $off off the grid" $limit]
+        } elseif {$loose ne ""} {
+            lappend items [item fail "pin $pin" "$measured, $loose" $limit]
+        } else {
+            lappend items [item pass "pin $pin" "$measured, every point on the grid" $limit]
         }
     }
 
@@ -103,7 +113,7 @@ proc qa::grid {cell limits gds} {
     foreach shape $shapes {
         if {$index ni $owned} {
             incr count
-            lappend points {*}[dict get $shape xy]
+            lappend points {*}[shape_points $shape]
         }
         incr index
     }
@@ -111,7 +121,7 @@ proc qa::grid {cell limits gds} {
         set off [off_grid $points $metres $grid]
         set verdict [expr {$off eq "" ? "pass" : "fail"}]
         set measured [expr {$off eq "" ? "$count shapes, every point on the grid" : "$count shapes, point $off off the grid"}]
-        lappend items [item $verdict "unlabelled pin shapes" $measured $limit]
+        lappend items [item $verdict "unlabelled pin shapes" $measured "on the [um $grid] um manufacturing grid"]
     }
     return $items
 }
@@ -134,12 +144,28 @@ proc qa::count_text {value noun} {
     return [format "%.3f %ss" $value $noun]
 }
 
+# The points that fix a shape's edges: a path's edges lie half its width either side of
+# its centre line, and its ends at most that far past its end points, so they are on
+# the grid when its points and its half width are.
+proc qa::shape_points {shape} {
+    set points [dict get $shape xy]
+    if {[dict get $shape kind] ne "path"} {
+        return $points
+    }
+    set half [expr {abs([dict get $shape width]) / 2.0}]
+    set edges {}
+    foreach {x y} $points {
+        lappend edges [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    return [concat $points $edges]
+}
+
 # the shape's bounding box holds the point (x y)
 proc qa::gds_holds {shape point} {
     lassign $point x y
     set xs {}
     set ys {}
-    foreach {px py} [dict get $shape xy] {
+    foreach {px py} [shape_points $shape] {
         lappend xs $px
         lappend ys $py
     }

@@ -64,7 +64,8 @@ foreach cell $failing {
             } elseif {$check eq "pin_access"} {
                 set kind "signal pin with fewer than two access points"
             } elseif {$check eq "grid" && $kind eq "pin"} {
-                set kind "pin label or shape off the grid"
+                set kind [expr {[string match "*outside every pin shape*" $measured]
+                    ? "pin label outside every pin shape" : "pin label or shape off the grid"}]
             }
             if {![info exists kinds($check,$kind)]} {
                 set kinds($check,$kind) {}

@@ -116,8 +116,9 @@ proc qa::magic_mask {layer folder unit} {
     return $rects
 }
 
-# Load NAME from the GDS that Magic holds, with its boundary, its own labels, its
-# flattened masks and pwell paint. Raises "qa-finding: ..." for a cell that cannot be
+# Load NAME from the GDS that Magic holds, with its boundary, its own labels (ports and
+# plain labels, since Magic makes a plain label of a text that lies outside its pin
+# shape), its flattened masks and pwell paint. Raises "qa-finding: ..." for a cell that cannot be
 # judged (no boundary, no pin) and a plain error where Magic itself fails.
 proc qa::magic_cell {name folder} {
     variable layer_map
@@ -135,8 +136,7 @@ proc qa::magic_cell {name folder} {
         error "qa-finding: $name has no boundary (prBoundary, Magic's FIXED_BBOX)"
     }
     set labels [mag_labels [magic_save $folder] $unit]
-    set ports [lsearch -all -inline -index 3 $labels 1]
-    if {[llength $ports] == 0} {
+    if {[llength [lsearch -all -index 3 $labels 1]] == 0} {
         error "qa-finding: $name has no pin (no port label)"
     }
 
@@ -150,7 +150,7 @@ proc qa::magic_cell {name folder} {
     set paint [dict create pwell [mag_paint [magic_save $folder] pwell $unit]]
 
     return [dict create name $name unit $unit boundary [to_nm $bbox $unit] \
-        labels $ports masks $masks paint $paint blockers {}]
+        labels $labels masks $masks paint $paint blockers {}]
 }
 
 # Masks of LAYERS left when the net of PIN is taken out, the net being started from the

@@ -1,57 +1,19 @@
 # QA pin-access check: for each signal pin, the track crossings where a via from the
 # pin's layer lands inside the pin and clear of other nets on the layer above
 
-# A supply pin has every label on a well or on a li1 or met1 rail, a shape that crosses
-# a row's top or bottom edge; the GDS carries no pin use, so this is read from the
-# shapes. ROW is the row height in nm.
-proc qa::supply_pin {cell pin row} {
-    variable layer_map
-    set wells [list [dict get $layer_map nwell label] [dict get $layer_map pwell label]]
-    set rails [dict create]
-    foreach layer {li1 met1} {
-        set found {}
-        foreach component [components [dict get $cell masks [dict get $layer_map $layer mask]]] {
-            foreach rect $component {
-                lassign $rect rx1 ry1 rx2 ry2
-                set edge [expr {round(double($ry1 + $ry2) / 2 / $row) * $row}]
-                if {$ry1 < $edge && $ry2 > $edge} {
-                    lappend found {*}$component
-                    break
-                }
-            }
-        }
-        dict set rails [dict get $layer_map $layer label] $found
+# Signal pins are those that the cell's LEF does not give USE POWER or GROUND; the GDS
+# carries no pin use. Raises an error when no LEF macro was read for the cell.
+proc qa::signal_pins {cell} {
+    if {![dict exists $cell uses]} {
+        error "no LEF macro gives the use of its pins"
     }
-    foreach label [dict get $cell labels] {
-        lassign $label text type rect
-        if {$text ne $pin || $type in $wells} {
-            continue
-        }
-        if {![dict exists $rails $type]} {
-            return 0
-        }
-        set on_rail 0
-        foreach piece [dict get $rails $type] {
-            if {[rects_meet $piece $rect]} {
-                set on_rail 1
-                break
-            }
-        }
-        if {!$on_rail} {
-            return 0
-        }
-    }
-    return 1
-}
-
-proc qa::pin_names {cell} {
-    return [lsort -unique [lmap label [dict get $cell labels] {lindex $label 0}]]
-}
-
-proc qa::signal_pins {cell row} {
     set pins {}
-    foreach pin [pin_names $cell] {
-        if {![supply_pin $cell $pin $row]} {
+    foreach pin [dict get $cell pins] {
+        set use ""
+        if {[dict exists $cell uses $pin]} {
+            set use [dict get $cell uses $pin]
+        }
+        if {$use ni {POWER GROUND}} {
             lappend pins $pin
         }
     }
@@ -169,10 +131,13 @@ proc qa::pin_points {cell limits pin} {
 
 proc qa::pin_access {cell limits} {
     variable access_points_required
-    set pins [signal_pins $cell [lindex [dict get $limits site] 1]]
     set limit "at least $access_points_required"
+    if {![dict exists $cell uses]} {
+        return [list [item fail pins "no LEF macro gives the use of its pins" $limit]]
+    }
+    set pins [signal_pins $cell]
     if {[llength $pins] == 0} {
-        return [list [item n/a pins "no signal pin; supply pins [join [pin_names $cell] {, }]" $limit]]
+        return [list [item n/a pins "no signal pin; supply pins [join [dict get $cell pins] {, }]" $limit]]
     }
     set items {}
     foreach pin $pins {

@@ -81,8 +81,15 @@ proc qa::parse_options {words} {
     if {[llength $positional] == 2 && ![dict get $options all]} {
         usage "no cell named, and no --all"
     }
-    if {"lef" in [dict get $options only] && [llength [dict get $options lefs]] == 0} {
-        usage "the lef check needs at least one --lef file"
+    if {[llength [dict get $options only]] == 0} {
+        usage "--only names no check"
+    }
+    if {[llength [dict get $options lefs]] == 0} {
+        foreach check {pin_access lef} {
+            if {$check in [dict get $options only]} {
+                usage "the $check check needs at least one --lef file"
+            }
+        }
     }
     return $options
 }
@@ -129,21 +136,22 @@ proc qa::main {} {
         fail_run "Magic cannot read $gds: $message"
     }
 
-    # sign-off's lef group once for the share of cells in the GDS
+    # the LEF macros, and sign-off's lef group once for the share of cells in the GDS
     set signoff_items {}
     set signoff_error ""
     set macros {}
+    set lef_error ""
+    if {[catch {read_cell_lefs [dict get $options lefs]} found]} {
+        set lef_error "cannot read the LEF files: $found"
+    } else {
+        lassign $found macros missing
+    }
     set present [lmap cell $share {expr {[dict exists $structures $cell] ? $cell : [continue]}}]
     if {"lef" in $only && [llength $present] > 0} {
         if {[catch {signoff_lef $present $gds [dict get $options lefs] \
                 [dict get $options schematic] [file join $work signoff]} signoff_items]} {
             set signoff_error $signoff_items
             set signoff_items {}
-        }
-        if {[catch {read_cell_lefs [dict get $options lefs]} found]} {
-            set signoff_error "cannot read the LEF files: $found"
-        } else {
-            lassign $found macros missing
         }
     }
 
@@ -173,10 +181,16 @@ proc qa::main {} {
             continue
         }
 
+        # the pins: ports, labels on the GDS's label layers and the LEF macro's pins
+        dict set loaded pins [cell_pins $loaded [dict get $structures $cell] $limits $macros]
+        if {[dict exists $macros $cell]} {
+            dict set loaded uses [dict map {pin entry} [dict get $macros $cell pins] {lindex $entry 0}]
+        }
+
         # other nets' metal around each signal pin, for pin access
-        if {"pin_access" in $only} {
+        if {"pin_access" in $only && [dict exists $loaded uses]} {
             if {[catch {
-                foreach pin [signal_pins $loaded [lindex [dict get $limits site] 1]] {
+                foreach pin [signal_pins $loaded] {
                     dict set loaded blockers $pin [magic_other_nets $loaded $pin {MET1 MET2} $work]
                 }
             } message]} {
@@ -187,6 +201,9 @@ proc qa::main {} {
         foreach check $only {
             set report [file join $folder $check.rpt]
             set result [catch {
+                if {$lef_error ne "" && $check in {pin_access lef}} {
+                    error $lef_error
+                }
                 switch -- $check {
                     grid {grid $loaded $limits $layout}
                     pin_access {pin_access $loaded $limits}
@@ -203,6 +220,7 @@ proc qa::main {} {
                 set items $verdict
             }
             if {$result != 0} {
+                set items [lindex [split $items \n] 0]
                 write_lines $report [list "# $check of $cell" "error: $items"]
                 lappend lines [summary_line $cell $check ERROR $items]
                 set status 2
@@ -213,7 +231,7 @@ proc qa::main {} {
             set detail "$passed pass, $failed fail"
             if {$verdict eq "N/A"} {
                 set detail [lindex $items 0 2]
-            } elseif {$check eq "pin_access"} {
+            } elseif {$check eq "pin_access" && [pin_access_extremes $items] ne ""} {
                 append detail "; [pin_access_extremes $items]"
             }
             lappend lines [summary_line $cell $check $verdict $detail]
@@ -225,6 +243,23 @@ proc qa::main {} {
     }
     file delete -force $work
     exit $status
+}
+
+# Every pin of a cell: its port labels, the texts of its GDS structure on a layer that
+# has pin shapes (a text outside its pin shape is no port in Magic), and its LEF pins
+proc qa::cell_pins {cell elements limits macros} {
+    set pins [lmap label [dict get $cell labels] {expr {[lindex $label 3] ? [lindex $label 0] : [continue]}}]
+    set layers [lmap pair [dict get $limits pin_pairs] {lindex [split $pair /] 0}]
+    foreach element $elements {
+        if {[dict get $element kind] eq "text" && [dict get $element layer] in $layers} {
+            lappend pins [dict get $element text]
+        }
+    }
+    set name [dict get $cell name]
+    if {[dict exists $macros $name]} {
+        lappend pins {*}[dict keys [dict get $macros $name pins]]
+    }
+    return [lsort -unique $pins]
 }
 
 proc qa::write_lines {path lines} {

@@ -33,9 +33,10 @@ failing() {
     awk '$1 == "fail" { line = $0; sub(/^fail +/, "", line); sub(/  +.*/, "", line); print line }' "$1" | paste -sd, -
 }
 
+case_lefs=$(for lef in "$work"/cases/lef/*.lef; do printf -- '--lef %s ' "$lef"; done)
 cells="qa_case_ok qa_case_one_point qa_case_width_off qa_case_origin_off qa_case_blocked_under
-    qa_case_blocked_at qa_case_met1_pin qa_case_no_boundary qa_case_no_pin qa_case_missing"
-qa --only grid,pin_access "$gds" "$work/out" $cells
+    qa_case_blocked_at qa_case_met1_pin qa_case_double_strap qa_case_no_boundary qa_case_no_pin qa_case_missing"
+qa --only grid,pin_access $case_lefs "$gds" "$work/out" $cells
 expect "a run with findings exits 1" "$?" 1
 out=$work/out
 
@@ -66,6 +67,11 @@ expect "met1 at 0.14 um leaves both points" \
 expect "a pin on met1 is reached through M1M2_PR" "$(item "$out/qa_case_met1_pin" pin_access.rpt "pin M")" \
     "pass 2 points: (0.690, 0.510) M1M2_PR, (0.690, 0.850) M1M2_PR"
 
+# a signal strap across a row edge is judged by its LEF use, not taken for a rail
+expect "a signal strap across the middle row edge is judged" \
+    "$(item "$out/qa_case_double_strap" pin_access.rpt "pin A")" "fail 1 point: (0.230, 3.230) L1M1_PR"
+expect "a two-row cell's height" "$(item "$out/qa_case_double_strap" grid.rpt height)" "pass 5.440 um, 2 rows"
+
 # cells that cannot be judged
 expect "a cell with no boundary" "$(cat "$out/qa_case_no_boundary/summary.txt" | tr -s ' ')" \
     "qa_case_no_boundary load FAIL qa_case_no_boundary has no boundary (prBoundary, Magic's FIXED_BBOX)"
@@ -81,8 +87,22 @@ expect "a label off the manufacturing grid fails its pin alone" "$(failing "$wor
 expect "the label's place" "$(item "$work/nudged/qa_case_ok" grid.rpt "pin B")" \
     "fail labels 1, pin shapes 1, point (1.1510, 0.5100) um off the grid"
 
+# cells written record by record: a pin shape drawn as a path whose edges are off the
+# grid, a label outside its pin box, which Magic makes no port, and a NODE element
+tclsh "$root/tests/cases/qa_records.tcl" "$work/records"
+qa --only grid,pin_access --lef "$work/records/qa_records.lef" "$work/records/qa_records.gds" "$work/records/out" \
+    qa_case_path_pin qa_case_label_outside qa_case_node
+records=$work/records/out
+expect "a path's edges off the grid fail its pin" "$(item "$records/qa_case_path_pin" grid.rpt "pin A")" \
+    "fail labels 1, pin shapes 1, point (0.1425, 0.3375) um off the grid"
+expect "a label outside its pin box fails its pin" "$(item "$records/qa_case_label_outside" grid.rpt "pin A")" \
+    "fail labels 1, pin shapes 0, label at (0.2300, 0.8500) um outside every pin shape"
+expect "a pin whose label is no port is still judged for access" \
+    "$(item "$records/qa_case_label_outside" pin_access.rpt "pin A" | cut -d: -f1)" "pass 3 points"
+expect "a NODE element is read past" "$(cat "$records/qa_case_node/summary.txt" | awk '{print $3}' | paste -sd, -)" "PASS,PASS"
+
 # a clean run exits 0
-qa --only grid,pin_access "$gds" "$work/clean" qa_case_ok
+qa --only grid,pin_access $case_lefs "$gds" "$work/clean" qa_case_ok
 expect "a clean run exits 0" "$?" 0
 
 # missing and garbled GDS stop the run with a message
@@ -91,8 +111,12 @@ expect_failure "a missing GDS" "does not exist" \
 head -c 3000 /dev/urandom > "$work/garbled.gds"
 expect_failure "a garbled GDS" "garbled" \
     magic -dnull -noconsole -rcfile "$magicrc" "$root/qa/run.tcl" --only grid "$work/garbled.gds" "$work/x" qa_case_ok
-expect_failure "the lef check without a LEF" "needs at least one --lef" \
-    magic -dnull -noconsole -rcfile "$magicrc" "$root/qa/run.tcl" "$gds" "$work/x" qa_case_ok
+expect_failure "the lef check without a LEF" "lef check needs at least one --lef" \
+    magic -dnull -noconsole -rcfile "$magicrc" "$root/qa/run.tcl" --only lef "$gds" "$work/x" qa_case_ok
+expect_failure "pin access without a LEF, which gives the pins' use" "pin_access check needs at least one --lef" \
+    magic -dnull -noconsole -rcfile "$magicrc" "$root/qa/run.tcl" --only pin_access "$gds" "$work/x" qa_case_ok
+expect_failure "an empty check list" "names no check" \
+    magic -dnull -noconsole -rcfile "$magicrc" "$root/qa/run.tcl" --only "" "$gds" "$work/x" qa_case_ok
 
 # LEF against GDS: each pin's LEF shapes on its labelled shapes, and sign-off's items
 lefs="--lef $work/cases/lef/qa_case_ok.lef --lef $work/cases/lef/qa_case_lef.lef"
@@ -111,8 +135,10 @@ expect "a LEF pin rectangle 0.005 um past its shape fails that pin" \
     "$(item "$work/grown/qa_case_ok" lef.rpt "pin B")" "fail 1 of 1 shapes outside, first RECT 1.065 0.425 1.240 0.935 on li1"
 
 # a cell whose LEF is missing fails
-qa --only lef --lef "$work/none.lef" --schematic "$root/tests/cases/qa_cells.cdl" "$gds" "$work/nolef" qa_case_ok
+qa --only lef,pin_access --lef "$work/none.lef" --schematic "$root/tests/cases/qa_cells.cdl" "$gds" "$work/nolef" qa_case_ok
 expect "a missing LEF exits 1" "$?" 1
+expect "a missing LEF fails pin access, which takes the pins' use from it" \
+    "$(item "$work/nolef/qa_case_ok" pin_access.rpt pins)" "fail no LEF macro gives the use of its pins"
 expect "a missing LEF fails the pin shapes item" "$(item "$work/nolef/qa_case_ok" lef.rpt "pin shapes")" \
     "fail no MACRO qa_case_ok in the LEF files"
 expect "a missing LEF fails sign-off's item" "$(item "$work/nolef/qa_case_ok" lef.rpt "signoff cell" | cut -c1-24)" \

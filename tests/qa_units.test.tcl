@@ -44,6 +44,11 @@ expect_value "qa pin access: summary extremes, greater first" [qa::pin_access_ex
 expect_value "qa pin access: summary extremes, lesser first" [qa::pin_access_extremes [lreverse $items]] \
     "least 2 (B), greatest 3 (A) access points"
 
+# signal pins from the LEF's use; a cell with no LEF macro cannot be judged
+set cell [dict create pins {A VGND VNB VPWR X} uses {A SIGNAL VGND GROUND VPWR POWER VNB GROUND}]
+expect_value "qa pin access: signal pins are those with no POWER or GROUND use" [qa::signal_pins $cell] {A X}
+expect_error "qa pin access: no LEF macro" {qa::signal_pins [dict create pins {A}]} "*no LEF macro*"
+
 # verdicts: no item is an error, never a pass
 expect_error "qa report: a check with no item" {qa::verdict {}} "*judged no item*"
 expect_value "qa report: one failing item fails the check" \

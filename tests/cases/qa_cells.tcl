@@ -31,9 +31,9 @@ proc pin {name layer x y {use signal}} {
     }
 }
 
-# a cell with met1 rails over [x0, x0 + width], labelled at their left end unless
-# LABELS is 0, and a boundary unless BOUNDARY is 0
-proc frame {name width {x0 0} {boundary 1} {labels 1}} {
+# a cell ROWS high with met1 rails over [x0, x0 + width], VGND and VPWR labelled at the
+# left end of the first two unless LABELS is 0, and a boundary unless BOUNDARY is 0
+proc frame {name width {x0 0} {boundary 1} {labels 1} {rows 1}} {
     global ports
     array unset ports
     load $name -silent
@@ -41,12 +41,13 @@ proc frame {name width {x0 0} {boundary 1} {labels 1}} {
     erase
     set x1 [expr {$x0 + $width}]
     if {$boundary} {
-        property FIXED_BBOX [list [iu $x0] 0 [iu $x1] [iu 2.72]]
+        property FIXED_BBOX [list [iu $x0] 0 [iu $x1] [iu [expr {2.72 * $rows}]]]
     }
     property LEFclass CORE
     property LEFsite unithd
     property LEFsymmetry "X Y"
-    foreach rail {0 2.72} {
+    for {set row 0} {$row <= $rows} {incr row} {
+        set rail [expr {2.72 * $row}]
         rect metal1 $x0 [expr {$rail - 0.24}] $x1 [expr {$rail + 0.24}]
     }
     if {$labels} {
@@ -130,6 +131,17 @@ rect viali 1.065 1.105 1.235 1.275
 rect metal1 0.085 1.075 1.295 1.305
 finish qa_case_lef
 lappend cells qa_case_lef
+
+# Two rows high: A's li strap crosses the middle row edge under the VPWR rail, and keeps
+# one point, at 3.23; the landings at 2.55 and 2.89 meet the rail. The LEF, not the
+# shape, says A is a signal pin.
+frame qa_case_double_strap 1.38 0 1 1 2
+rect locali 0.145 2.30 0.315 3.40
+pin A locali 0.23 3.23
+rect locali 1.065 0.425 1.235 0.935
+pin B locali 1.15 0.51
+finish qa_case_double_strap
+lappend cells qa_case_double_strap
 
 # no boundary
 frame qa_case_no_boundary 1.38 0 0
