@@ -3,21 +3,21 @@
 
 Every cell of the kit's sky130_fd_sc_hd.gds went through the grid, pin-access and LEF
 checks of the QA kit, with the kit's sky130_fd_sc_hd.lef and sky130_ef_sc_hd.lef. The
-findings are reported, not required to be zero. The run: make qa-kit at commit d643112.
+findings are reported, not required to be zero. The run: make qa-kit at commit b400087.
 
 | cells | count |
 | --- | ---: |
 | in the GDS | 446 |
 | judged by every check | 445 |
 | not judged | 1 |
-| with no failing item | 126 |
-| with a failing item | 319 |
+| with no failing item | 134 |
+| with a failing item | 311 |
 
 | check | PASS | FAIL | N/A |
 | --- | ---: | ---: | ---: |
-| grid | 436 | 9 | 0 |
-| pin_access | 118 | 308 | 19 |
-| lef | 384 | 61 | 0 |
+| grid | 431 | 14 | 0 |
+| pin_access | 119 | 299 | 27 |
+| lef | 388 | 57 | 0 |
 
 ## Cells not judged
 
@@ -30,15 +30,17 @@ findings are reported, not required to be zero. The run: make qa-kit at commit d
 | check | finding | cells |
 | --- | --- | ---: |
 | grid | pin label or shape off the grid | 9 |
-| lef | pin shape outside its labelled shapes | 61 |
+| grid | pin label outside every pin shape | 5 |
+| lef | pin shape outside its labelled shapes | 57 |
 | lef | signoff cell | 1 |
 | lef | signoff size | 7 |
-| pin_access | signal pin with fewer than two access points | 308 |
+| pin_access | signal pin with fewer than two access points | 299 |
 
 ## Failing items
 
 | cell | check | item | measured |
 | --- | --- | --- | --- |
+| sky130_ef_sc_hd__fill_2 | pin_access | pins | no LEF macro gives the use of its pins |
 | sky130_ef_sc_hd__fill_2 | lef | signoff cell | error: there is no MACRO sky130_ef_sc_hd__fill_2 in /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef, /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_ef_sc_hd.lef |
 | sky130_ef_sc_hd__fill_2 | lef | pin shapes | no MACRO sky130_ef_sc_hd__fill_2 in the LEF files |
 | sky130_fd_sc_hd__a2111o_1 | pin_access | pin A2 | 1 point: (3.910, 1.190) L1M1_PR |
@@ -167,6 +169,9 @@ findings are reported, not required to be zero. The run: make qa-kit at commit d
 | sky130_fd_sc_hd__and2_1 | pin_access | pin B | 1 point: (1.150, 1.190) L1M1_PR |
 | sky130_fd_sc_hd__and2_2 | pin_access | pin B | 1 point: (1.150, 1.190) L1M1_PR |
 | sky130_fd_sc_hd__and2_4 | pin_access | pin B | 1 point: (0.690, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__and2b_2 | grid | pin A_N | labels 3, pin shapes 1, label at (0.2300, 1.1900) um outside every pin shape |
+| sky130_fd_sc_hd__and2b_2 | grid | pin B | labels 2, pin shapes 1, label at (2.0950, 1.8700) um outside every pin shape |
+| sky130_fd_sc_hd__and2b_2 | grid | pin X | labels 3, pin shapes 1, label at (2.5550, 0.5100) um outside every pin shape |
 | sky130_fd_sc_hd__and2b_2 | pin_access | pin A_N | 0 points |
 | sky130_fd_sc_hd__and2b_4 | pin_access | pin B | 0 points |
 | sky130_fd_sc_hd__and3_1 | pin_access | pin A | 1 point: (0.230, 0.850) L1M1_PR |
@@ -211,8 +216,9 @@ findings are reported, not required to be zero. The run: make qa-kit at commit d
 | sky130_fd_sc_hd__dfbbn_2 | pin_access | pin RESET_B | 1 point: (9.430, 1.190) L1M1_PR |
 | sky130_fd_sc_hd__dfbbn_2 | pin_access | pin SET_B | 1 point: (3.910, 0.850) L1M1_PR |
 | sky130_fd_sc_hd__dfbbn_2 | lef | pin SET_B | 5 of 5 shapes outside, first RECT 3.780 0.920 4.070 0.965 on met1 |
+| sky130_fd_sc_hd__dfbbp_1 | grid | pin RESET_B | labels 1, pin shapes 0, label at (9.4300, 1.1900) um outside every pin shape |
+| sky130_fd_sc_hd__dfbbp_1 | pin_access | pin RESET_B | 1 point: (9.430, 1.190) L1M1_PR |
 | sky130_fd_sc_hd__dfbbp_1 | pin_access | pin SET_B | 1 point: (3.910, 0.850) L1M1_PR |
-| sky130_fd_sc_hd__dfbbp_1 | lef | pin RESET_B | 1 of 1 shapes outside, first RECT 9.315 1.095 9.690 1.325 on li1 |
 | sky130_fd_sc_hd__dfbbp_1 | lef | pin SET_B | 5 of 5 shapes outside, first RECT 3.770 0.920 4.060 0.965 on met1 |
 | sky130_fd_sc_hd__dfrbp_1 | pin_access | pin Q | 0 points |
 | sky130_fd_sc_hd__dfrbp_1 | pin_access | pin RESET_B | 0 points |
@@ -309,32 +315,18 @@ findings are reported, not required to be zero. The run: make qa-kit at commit d
 | sky130_fd_sc_hd__fah_1 | pin_access | pin A | 1 point: (1.150, 1.190) L1M1_PR |
 | sky130_fd_sc_hd__fah_1 | pin_access | pin B | 0 points |
 | sky130_fd_sc_hd__fah_1 | pin_access | pin CI | 1 point: (9.890, 0.850) L1M1_PR |
-| sky130_fd_sc_hd__fah_1 | lef | pin B | 5 of 5 shapes outside, first RECT 1.930 1.260 2.220 1.305 on met1 |
 | sky130_fd_sc_hd__fahcin_1 | pin_access | pin A | 1 point: (1.150, 1.190) L1M1_PR |
 | sky130_fd_sc_hd__fahcin_1 | pin_access | pin CIN | 1 point: (10.810, 1.190) L1M1_PR |
 | sky130_fd_sc_hd__fahcin_1 | pin_access | pin COUT | 0 points |
-| sky130_fd_sc_hd__fahcin_1 | lef | pin B | 5 of 5 shapes outside, first RECT 1.465 0.920 1.755 0.965 on met1 |
 | sky130_fd_sc_hd__fahcon_1 | pin_access | pin A | 1 point: (1.150, 1.190) L1M1_PR |
 | sky130_fd_sc_hd__fahcon_1 | pin_access | pin CI | 1 point: (10.810, 1.190) L1M1_PR |
 | sky130_fd_sc_hd__fahcon_1 | pin_access | pin COUT_N | 0 points |
-| sky130_fd_sc_hd__fahcon_1 | lef | pin B | 5 of 5 shapes outside, first RECT 1.465 0.920 1.755 0.965 on met1 |
 | sky130_fd_sc_hd__inv_1 | pin_access | pin A | 0 points |
 | sky130_fd_sc_hd__inv_1 | pin_access | pin Y | 0 points |
 | sky130_fd_sc_hd__inv_2 | pin_access | pin A | 1 point: (0.230, 1.190) L1M1_PR |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | pin_access | pin A | 1 point: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | pin_access | pin KAPWR | 0 points |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_16 | pin_access | pin KAPWR | 0 points |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | pin_access | pin A | 1 point: (0.690, 0.850) L1M1_PR |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | pin_access | pin KAPWR | 0 points |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_4 | pin_access | pin KAPWR | 0 points |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_8 | pin_access | pin KAPWR | 0 points |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | pin_access | pin KAPWR | 0 points |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | pin_access | pin KAPWR | 0 points |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | lef | pin A | 5 of 5 shapes outside, first RECT 1.465 1.260 2.215 1.305 on met1 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | pin_access | pin KAPWR | 0 points |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pin_access | pin KAPWR | 0 points |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | pin_access | pin KAPWR | 0 points |
-| sky130_fd_sc_hd__lpflow_decapkapwr_3 | pin_access | pin KAPWR | 1 point: (0.690, 2.210) M1M2_PR |
 | sky130_fd_sc_hd__lpflow_inputiso0n_1 | pin_access | pin SLEEP_B | 1 point: (1.150, 1.190) L1M1_PR |
 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | pin_access | pin SLEEP_B | 1 point: (0.230, 1.190) L1M1_PR |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | pin_access | pin D | 0 points |
@@ -345,11 +337,8 @@ findings are reported, not required to be zero. The run: make qa-kit at commit d
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | pin_access | pin A | 1 point: (4.830, 1.190) L1M1_PR |
 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | pin_access | pin A | 1 point: (0.230, 1.190) L1M1_PR |
 | sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 | pin_access | pin A | 1 point: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 | pin_access | pin KAPWR | 0 points |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | grid | pin VPWR | labels 1, pin shapes 1, point (3.6000, 2.5980) um off the grid |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | pin_access | pin A | 0 points |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | pin_access | pin VPB | 0 points |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | pin_access | pin VPWRIN | 0 points |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | pin_access | pin X | 0 points |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | lef | signoff size | fail: SIZE 6.44 BY 5.44 at (0,0;6.44,5.44) is not the drawn boundary (0,0;6.44,2.72) |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | lef | pin VGND | 10 of 12 shapes outside, first RECT 2.555 5.250 5.555 5.335 on pwell |
@@ -357,8 +346,6 @@ findings are reported, not required to be zero. The run: make qa-kit at commit d
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | lef | pin VPWRIN | 1 of 4 shapes outside, first RECT 1.920 1.305 2.980 4.135 on nwell |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | grid | pin VPWR | labels 1, pin shapes 1, point (3.6000, 2.5980) um off the grid |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | pin_access | pin A | 0 points |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | pin_access | pin VPB | 0 points |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | pin_access | pin VPWRIN | 0 points |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | pin_access | pin X | 0 points |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | lef | signoff size | fail: SIZE 6.44 BY 5.44 at (0,0;6.44,5.44) is not the drawn boundary (0,0;6.44,2.72) |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | lef | pin VGND | 5 of 7 shapes outside, first RECT 2.555 5.250 5.555 5.335 on pwell |
@@ -366,21 +353,16 @@ findings are reported, not required to be zero. The run: make qa-kit at commit d
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | lef | pin VPWRIN | 1 of 4 shapes outside, first RECT 1.920 1.305 2.980 4.135 on nwell |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | grid | pin VPWR | labels 1, pin shapes 1, point (3.6000, 2.5980) um off the grid |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | pin_access | pin A | 0 points |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | pin_access | pin VPB | 0 points |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | pin_access | pin VPWRIN | 0 points |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | lef | signoff size | fail: SIZE 7.36 BY 5.44 at (0,0;7.36,5.44) is not the drawn boundary (0,0;7.36,2.72) |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | lef | pin VGND | 3 of 5 shapes outside, first RECT 0.015 4.465 0.445 5.250 on pwell |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | lef | pin VPB | 2 of 7 shapes outside, first RECT -0.190 1.305 0.650 4.135 on nwell |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | lef | pin VPWRIN | 1 of 4 shapes outside, first RECT 1.920 1.305 2.980 4.135 on nwell |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | grid | pin VPWR | labels 1, pin shapes 1, point (3.6000, 2.5980) um off the grid |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | pin_access | pin A | 0 points |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | pin_access | pin LOWLVPWR | 0 points |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | lef | signoff size | fail: SIZE 7.36 BY 5.44 at (0,0;7.36,5.44) is not the drawn boundary (0,0;7.36,2.72) |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | lef | pin LOWLVPWR | 1 of 4 shapes outside, first RECT 1.920 1.305 2.980 4.135 on nwell |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | grid | pin VPWR | labels 1, pin shapes 1, point (3.6000, 2.5980) um off the grid |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | pin_access | pin A | 0 points |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | pin_access | pin LOWLVPWR | 0 points |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | pin_access | pin VPB | 0 points |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | pin_access | pin X | 0 points |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | lef | signoff size | fail: SIZE 6.44 BY 5.44 at (0,0;6.44,5.44) is not the drawn boundary (0,0;6.44,2.72) |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | lef | pin LOWLVPWR | 1 of 4 shapes outside, first RECT 1.920 1.305 2.980 4.135 on nwell |
@@ -388,8 +370,6 @@ findings are reported, not required to be zero. The run: make qa-kit at commit d
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | lef | pin VPB | 2 of 7 shapes outside, first RECT -0.190 1.305 0.650 4.135 on nwell |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | grid | pin VPWR | labels 1, pin shapes 1, point (3.6000, 2.5980) um off the grid |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | pin_access | pin A | 0 points |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | pin_access | pin LOWLVPWR | 0 points |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | pin_access | pin VPB | 0 points |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | pin_access | pin X | 0 points |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | lef | signoff size | fail: SIZE 6.44 BY 5.44 at (0,0;6.44,5.44) is not the drawn boundary (0,0;6.44,2.72) |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | lef | pin LOWLVPWR | 1 of 4 shapes outside, first RECT 1.920 1.305 2.980 4.135 on nwell |
@@ -397,8 +377,6 @@ findings are reported, not required to be zero. The run: make qa-kit at commit d
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | lef | pin VPB | 2 of 7 shapes outside, first RECT -0.190 1.305 0.650 4.135 on nwell |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4 | grid | pin VPWR | labels 1, pin shapes 1, point (3.6000, 2.5980) um off the grid |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4 | pin_access | pin A | 0 points |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4 | pin_access | pin LOWLVPWR | 0 points |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4 | pin_access | pin VPB | 0 points |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4 | lef | signoff size | fail: SIZE 7.36 BY 5.44 at (0,0;7.36,5.44) is not the drawn boundary (0,0;7.36,2.72) |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4 | lef | pin LOWLVPWR | 1 of 4 shapes outside, first RECT 1.920 1.305 2.980 4.135 on nwell |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4 | lef | pin VGND | 3 of 5 shapes outside, first RECT 0.015 4.465 0.445 5.250 on pwell |
@@ -464,8 +442,10 @@ findings are reported, not required to be zero. The run: make qa-kit at commit d
 | sky130_fd_sc_hd__nor4bb_1 | pin_access | pin D_N | 1 point: (1.150, 1.190) L1M1_PR |
 | sky130_fd_sc_hd__nor4bb_1 | pin_access | pin Y | 1 point: (2.990, 0.510) L1M1_PR |
 | sky130_fd_sc_hd__nor4bb_2 | pin_access | pin C_N | 1 point: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nor4bb_4 | grid | pin k | labels 1, pin shapes 0, label at (0.1900, 0.3050) um outside every pin shape |
 | sky130_fd_sc_hd__nor4bb_4 | pin_access | pin C_N | 1 point: (0.230, 1.190) L1M1_PR |
 | sky130_fd_sc_hd__nor4bb_4 | pin_access | pin D_N | 1 point: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nor4bb_4 | pin_access | pin k | 0 points |
 | sky130_fd_sc_hd__o2111a_1 | pin_access | pin D1 | 1 point: (1.610, 1.190) L1M1_PR |
 | sky130_fd_sc_hd__o2111a_2 | pin_access | pin A1 | 1 point: (4.370, 1.190) L1M1_PR |
 | sky130_fd_sc_hd__o2111a_2 | pin_access | pin A2 | 1 point: (3.450, 1.190) L1M1_PR |
@@ -634,6 +614,7 @@ findings are reported, not required to be zero. The run: make qa-kit at commit d
 | sky130_fd_sc_hd__sdfbbp_1 | pin_access | pin RESET_B | 1 point: (11.730, 1.190) L1M1_PR |
 | sky130_fd_sc_hd__sdfbbp_1 | pin_access | pin SET_B | 1 point: (6.210, 0.850) L1M1_PR |
 | sky130_fd_sc_hd__sdfbbp_1 | lef | pin SET_B | 5 of 5 shapes outside, first RECT 6.065 0.920 6.355 0.965 on met1 |
+| sky130_fd_sc_hd__sdfrbp_1 | grid | pin VNB | labels 2, pin shapes 2, label at (11.7150, 0.0000) um outside every pin shape |
 | sky130_fd_sc_hd__sdfrbp_1 | pin_access | pin RESET_B | 1 point: (9.890, 1.190) L1M1_PR |
 | sky130_fd_sc_hd__sdfrbp_1 | pin_access | pin SCD | 0 points |
 | sky130_fd_sc_hd__sdfrbp_1 | lef | pin RESET_B | 6 of 6 shapes outside, first RECT 9.630 0.965 9.920 1.305 on met1 |
@@ -708,7 +689,6 @@ findings are reported, not required to be zero. The run: make qa-kit at commit d
 | sky130_fd_sc_hd__sedfxtp_4 | pin_access | pin DE | 0 points |
 | sky130_fd_sc_hd__sedfxtp_4 | pin_access | pin SCD | 0 points |
 | sky130_fd_sc_hd__sedfxtp_4 | pin_access | pin SCE | 0 points |
-| sky130_fd_sc_hd__tap_1 | pin_access | pin VNB | 1 point: (0.230, 0.510) L1M1_PR |
 | sky130_fd_sc_hd__tap_1 | lef | pin VNB | 1 of 2 shapes outside, first RECT 0.015 0.190 0.445 0.975 on pwell |
 | sky130_fd_sc_hd__tap_1 | lef | pin VPB | 1 of 2 shapes outside, first RECT -0.190 1.305 0.650 2.910 on nwell |
 | sky130_fd_sc_hd__tap_2 | lef | pin VNB | 1 of 2 shapes outside, first RECT 0.015 0.190 0.905 0.975 on pwell |
@@ -739,8 +719,8 @@ findings are reported, not required to be zero. The run: make qa-kit at commit d
 | sky130_fd_sc_hd__xor3_2 | pin_access | pin A | 1 point: (8.050, 1.190) L1M1_PR |
 | sky130_fd_sc_hd__xor3_2 | pin_access | pin B | 1 point: (7.590, 1.530) L1M1_PR |
 | sky130_fd_sc_hd__xor3_2 | pin_access | pin C | 1 point: (2.530, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__xor3_4 | grid | pin VGND | labels 1, pin shapes 0, label at (0.2200, 0.0000) um outside every pin shape |
+| sky130_fd_sc_hd__xor3_4 | grid | pin VPWR | labels 1, pin shapes 0, label at (0.2300, 2.7200) um outside every pin shape |
 | sky130_fd_sc_hd__xor3_4 | pin_access | pin A | 0 points |
 | sky130_fd_sc_hd__xor3_4 | pin_access | pin B | 1 point: (8.050, 1.530) L1M1_PR |
 | sky130_fd_sc_hd__xor3_4 | pin_access | pin C | 1 point: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__xor3_4 | lef | pin VGND | 1 of 1 shapes outside, first RECT 0.000 -0.240 10.120 0.240 on met1 |
-| sky130_fd_sc_hd__xor3_4 | lef | pin VPWR | 1 of 1 shapes outside, first RECT 0.000 2.480 10.120 2.960 on met1 |
