@@ -73,7 +73,7 @@ Review of the plan
      - Access points are met1 y tracks crossing li x tracks, both fixed to the cell.
        Cell sources place pins on li tracks.
      - The QA pin-access check, ``tests/qa_units.test.tcl`` and ``tests/qa_run.test.sh``
-       (a hand count), and the fault ``pin_off_track``.
+       (a count from the coordinates), and the fault ``pin_off_track``.
    * - 8
      - A build that copies generated LEF over the committed file makes ``[[rebuilt]]``
        compare a file with itself.
@@ -576,9 +576,9 @@ Review of the QA kit, part one
 
 The runner and its grid, pin-access and LEF checks went to one reviewer with the
 requirements, the plan's QA kit section and ``doc/qa_kit.rst``. The reviewer ran the kit
-on our cells and the kit's, painted cells in Magic, and wrote GDS record by record. Hand
-counts of access points held on ten pins of xnor2_1, mux2_1, inv_1, diode_2, tap_1,
-emq_mux2_1 and emq_dfbbp_1, and so did every case in the document, the two faults, and
+on our cells and the kit's, painted cells in Magic, and wrote GDS record by record.
+Access points counted from the coordinates agreed with the kit on ten pins of xnor2_1,
+mux2_1, inv_1, diode_2, tap_1, emq_mux2_1 and emq_dfbbp_1, and so did every case in the document, the two faults, and
 the reading of every limit from the kit's files. emq_cmp42_1 was being rebuilt and was
 left out.
 

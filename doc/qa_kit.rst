@@ -182,7 +182,7 @@ Tests and faults
 gaps, least and greatest in both orders, the kit's files with missing and garbled
 inputs, the GDS reader on missing, garbled and cut-off files, sign-off's report without
 its lef section, and the access points of a strap and of a blocked landing against
-the hand counts above. ``tests/qa_run.test.sh`` paints the cells of
+the counts above. ``tests/qa_run.test.sh`` paints the cells of
 ``tests/cases/qa_cells.tcl`` in Magic and runs the kit on them.
 
 ==============================  ===============================================
@@ -193,7 +193,7 @@ more
 origin 0.005 um right           origin fails alone
 label 1 nm right (GDS edited    that pin's grid item fails alone
 by ``qa_nudge_label.tcl``)
-pin with three, two and one     3 points (the hand count), 2 pass, 1 fails
+pin with three, two and one     3 points (the count above), 2 pass, 1 fails
 access points
 two rows high, a signal strap   height passes with 2 rows, and the strap is
 across the middle row edge      judged as a signal pin by its LEF use

@@ -118,9 +118,8 @@ proc emq::settle_label {layer name} {
         [expr {($nx + $width) / $unit}] [expr {($ny + $height) / $unit}]
 }
 
-# Signal pin: a label on the li shape that holds (x, y). A pin net in several pieces,
-# joined through met1 or poly, takes one label on every li and met1 piece, because
-# Magic writes every piece into the LEF pin.
+# Signal pin: a label on the li shape that holds (x, y). The net's other pieces get
+# their labels from label_pieces.
 proc emq::pin {name x y0 class {layer locali}} {
     set half [expr {[rule li.width] / 2.0}]
     label_port $name $layer [expr {$x - $half}] [expr {$y0 - $half}] \

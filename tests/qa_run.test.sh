@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # QA kit runner in Magic on the painted cases of tests/cases/qa_cells.tcl: each limit
-# just inside and just past, the hand count of one pin, missing and garbled inputs
+# just inside and just past, one pin against its count from the coordinates, missing and
+# garbled inputs
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 test=qa_run
@@ -40,9 +41,9 @@ qa --only grid,pin_access $case_lefs "$gds" "$work/out" $cells
 expect "a run with findings exits 1" "$?" 1
 out=$work/out
 
-# the hand count: li 0.145..0.315 by 0.34..1.36 holds the via's square at met1 tracks
+# the count from the coordinates: li 0.145..0.315 by 0.34..1.36 holds the via's square at met1 tracks
 # 0.51, 0.85 and 1.19 on li track 0.23 (see tests/qa_units.test.tcl for the sums)
-expect "pin A of qa_case_ok against the hand count" "$(item "$out/qa_case_ok" pin_access.rpt "pin A")" \
+expect "pin A of qa_case_ok against its count from the coordinates" "$(item "$out/qa_case_ok" pin_access.rpt "pin A")" \
     "pass 3 points: (0.230, 0.510) L1M1_PR, (0.230, 0.850) L1M1_PR, (0.230, 1.190) L1M1_PR"
 expect "a pin with exactly two points passes" "$(item "$out/qa_case_ok" pin_access.rpt "pin B")" \
     "pass 2 points: (1.150, 0.510) L1M1_PR, (1.150, 0.850) L1M1_PR"

@@ -1,5 +1,6 @@
 # QA kit procedures without Magic: geometry, the kit's files, the GDS reader, access
-# points worked by hand, least and greatest, and the readers' failures
+# points against counts from the coordinates, least and greatest, and the readers'
+# failures
 source [file join [file dirname [info script]] lib.tcl]
 foreach part {geometry gds lef_read limits report pin_access lef} {
     source [file join $test_root qa $part.tcl]
@@ -84,13 +85,13 @@ expect_error "qa limits: a technology LEF statement without its ';'" \
     {qa::tech_lef [file join $work garbled.tlef]} "*has no ';'*"
 expect_error "qa limits: a missing technology LEF" {qa::tech_lef [file join $work none.tlef]} "*does not exist*"
 
-# access points by hand: li 0.145 to 0.315 by 0.34 to 1.36 on track x 0.23 holds the
+# access points from the coordinates: li 0.145 to 0.315 by 0.34 to 1.36 on track x 0.23 holds the
 # via's 0.17 square at met1 tracks 0.51, 0.85 and 1.19 (0.17 and 1.53 reach past it);
 # the landing at 0.51 keeps 0.155 from the VGND rail's top at 0.24, over met1's 0.14
 set rails {{0 -240 1380 240} {0 2480 1380 2960}}
 set vias [qa::vias_between $tech li1 mcon met1]
 set points [qa::access_points $tech {{145 340 315 1360}} $vias met1 $rails {230 690 1150} {170 510 850 1190 1530 1870 2210 2550}]
-expect_value "qa pin access: the hand count of a li strap on track 0.23" \
+expect_value "qa pin access: the count of a li strap on track 0.23 from its coordinates" \
     [lmap point $points {lrange $point 0 1}] {{230 510} {230 850} {230 1190}}
 set blocker {1430 400 1800 620}
 set points [qa::access_points $tech {{1065 425 1235 935}} $vias met1 [concat $rails [list $blocker]] {1150} {510 850}]
