@@ -2,7 +2,7 @@
 # doc/kit_review.md; RUN names the run that made them
 
 set qa_root [file dirname [file normalize [info script]]]
-foreach part {geometry gds limits report} {
+foreach part {limits} {
     source [file join $qa_root $part.tcl]
 }
 

@@ -118,10 +118,9 @@ proc qa::magic_mask {layer folder unit} {
 
 # Load NAME from the GDS that Magic holds, with its boundary, its own labels (ports and
 # plain labels, since Magic makes a plain label of a text that lies outside its pin
-# shape), its flattened masks and pwell paint. Raises "qa-finding: ..." for a cell that cannot be
-# judged (no boundary, no pin) and a plain error where Magic itself fails.
+# shape), its flattened masks and pwell paint. Raises "qa-finding: ..." for a cell that
+# cannot be judged (no boundary, no pin) and a plain error where Magic itself fails.
 proc qa::magic_cell {name folder} {
-    variable layer_map
     catch {magic::load $name -silent}
     magic::select top cell
     if {[magic::cellname list self] ne $name} {

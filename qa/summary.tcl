@@ -4,7 +4,7 @@
 # line (--fail-on fail, the default) or on an ERROR line alone (--fail-on error).
 
 set qa_root [file dirname [file normalize [info script]]]
-foreach part {geometry gds limits report} {
+foreach part {gds limits report} {
     source [file join $qa_root $part.tcl]
 }
 

@@ -20,3 +20,7 @@ expect_failure() {
         echo "FAIL $test: $name: no '$pattern' in: $output"
     fi
 }
+
+# the kit, the platform and Magic's rc file, for tests that run Magic
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk} FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+magicrc=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc

@@ -6,9 +6,6 @@ set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 test=qa_faults
 source "$root/tests/lib.sh"
-pdk_root=${PDK_ROOT:-/opt/pdk}
-export PDK_ROOT=$pdk_root FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
-magicrc=$pdk_root/sky130A/libs.tech/magic/sky130A.magicrc
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 cell=emq_mux2_1
