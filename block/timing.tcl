@@ -34,9 +34,9 @@ puts "== worst setup path"
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap} -digits 3
 puts "== worst hold path"
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap} -digits 3
-# the pass-gate outputs of emq_xnx2_1 and emq_xnx2b_1 are characterised from an ideal
-# ramp; the worst setup path through each is named here
-foreach pin {b_xor12/X b_xor34/X} {
+# the pass-gate output of emq_xnx2b_1 is characterised from an ideal ramp; the worst setup
+# path through it is named here (X of b_xor12 is left open)
+foreach pin {b_xor34/X} {
   puts "== worst setup path through $pin (pass-gate output)"
   report_checks -path_delay max -through [get_pins $pin] -fields {slew cap} -digits 3
 }

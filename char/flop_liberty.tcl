@@ -447,7 +447,7 @@ proc char::flop_cell_lines {name corner folder} {
     # outputs: the clock's edge, then each control's
     dict for {output function} [dict get $cell outputs] {
         lappend lines "        pin (\"$output\") \{" "            direction : \"output\";" \
-            "            function : \"$function\";" "            max_capacitance : [lindex $loads end];" \
+            "            function : \"$function\";" "            max_capacitance : [max_load $name $output];" \
             "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";"
         foreach pin [concat $clock [dict keys $controls]] {
             set tables [dict get $edge_tables $pin]

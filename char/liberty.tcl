@@ -267,7 +267,7 @@ proc char::cell_lines {name corner folder} {
     dict for {output function} [dict get $cell outputs] {
         lappend lines "        pin (\"$output\") \{" "            direction : \"output\";" \
             "            function : \"$function\";" \
-            "            max_capacitance : [lindex $loads end];" \
+            "            max_capacitance : [max_load $name $output];" \
             "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";"
         dict for {key members} $groups {
             lassign $key group_output pin sense

@@ -16,7 +16,8 @@ namespace eval char {
 
     # Each cell: inputs, outputs with their Liberty functions, the time its slowest output
     # takes to come within 2% of a rail after the input ramp ends (ns at tt, at no load,
-    # and ns per pF of load), and the largest time step that holds its fastest edges. A
+    # and ns per pF of load), and the largest time step that holds its fastest edges. An
+    # output's max_capacitance is the largest load of the grid unless the cell lowers it. A
     # flip-flop adds its Liberty ff group and the nets of both latches with the state each
     # holds once the master has passed it on. With SET_B and RESET_B high both states are
     # stable, so every run of a flip-flop starts from an operating point that a .nodeset
@@ -27,6 +28,7 @@ namespace eval char {
             outputs {X "A^B" X_N "!(A^B)"}
             settle {0.25 55}
             step 0.005
+            max_load {X 0.0059}
         }
         emq_xnx2b_1 {
             inputs {A B}
@@ -110,6 +112,27 @@ proc char::cell {name} {
         error "no cell $name in the characteriser's table"
     }
     return [dict get $cells $name]
+}
+
+# An output's max_capacitance in pF. X of emq_xnx2_1 is joined to A and B by pass gates,
+# so its load hangs on the driver of A or B, which the tables take as an ideal source and
+# the pin capacitance leaves out. With 5.9 fF on X a register path through the cell still
+# captures right at the period that OpenSTA gives (benches/register_path.tcl), and with
+# 20.3 fF it does not.
+proc char::max_load {name output} {
+    variable loads
+    set cell [cell $name]
+    if {![dict exists $cell outputs $output]} {
+        error "$name has no output $output"
+    }
+    if {![dict exists $cell max_load $output]} {
+        return [lindex $loads end]
+    }
+    set limit [dict get $cell max_load $output]
+    if {![string is double -strict $limit] || $limit < [lindex $loads 0] || $limit > [lindex $loads end]} {
+        error "$name: max_capacitance '$limit' of $output lies outside the load grid"
+    }
+    return $limit
 }
 
 # time for the outputs to settle after a ramp, in ns

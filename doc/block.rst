@@ -41,19 +41,21 @@ so a multiplexer selecting between a signal's two polarities gives an XOR, and o
 with complements gives a true output. The input registers' Q_N supplies the complements,
 and no glue logic is needed.
 
-==============  ===========  =========================================  =====================
-instance        cell         connection                                 output
-==============  ===========  =========================================  =====================
-b_xor12         emq_xnx2_1   A = X1, B = X2                             X = X1 ^ X2, and X_N
-b_xor34         emq_xnx2b_1  A = X3, B = X4                             X = X3 ^ X4
-b_parity_mux    emq_mux2_1   S = X3 ^ X4, A0 = !(X1 ^ X2), A1 = X1 ^ X2  parity of X1 to X4
-b_sum_xor       emq_xnx2_1   A = parity, B = !CIN                       X_N = S
-b_carry_mux     emq_mux2_1   S = parity, A0 = !X4, A1 = !CIN            C = parity ? CIN : X4
-b_cout_mux      emq_mux2_1   S = X1 ^ X2, A0 = !X1, A1 = !X3            COUT = X1 ^ X2 ? X3 : X1
-==============  ===========  =========================================  =====================
+============  ===========  =============================================  ========================
+instance      cell         connection                                     output
+============  ===========  =============================================  ========================
+b_xor12       emq_xnx2_1   A = X1, B = X2                                 X_N = !(X1 ^ X2)
+b_xor34       emq_xnx2b_1  A = X3, B = X4                                 X = X3 ^ X4, and X_N
+b_parity_mux  emq_mux2_1   S = !(X1 ^ X2), A0 = X3 ^ X4, A1 = !(X3 ^ X4)  parity of X1 to X4
+b_sum_xor     emq_xnx2_1   A = parity, B = !CIN                           X_N = S
+b_carry_mux   emq_mux2_1   S = parity, A0 = !X4, A1 = !CIN                C = parity ? CIN : X4
+b_cout_mux    emq_mux2_1   S = !(X1 ^ X2), A0 = !X3, A1 = !X1             COUT = X1 ^ X2 ? X3 : X1
+============  ===========  =============================================  ========================
 
-The outputs X of b_xor12 and b_xor34 come straight from pass gates, and they drive the
-selects and data inputs of the multiplexers. S is taken from the X_N inverter of b_sum_xor,
+X of b_xor34 comes straight from pass gates and drives a data input of b_parity_mux. X of
+emq_xnx2_1 may carry only 5.9 fF (the characterisation document, Pass-gate outputs), less
+than a multiplexer's select and its wire, so both multiplexers take b_xor12's X_N and
+swap their data, and its X is left open. S is taken from the X_N inverter of b_sum_xor,
 so the flip-flop's D sees a driven output.
 
 Flow
@@ -139,7 +141,7 @@ emq_xnx2_1                   2
 emq_xnx2b_1                  1
 kit cells with a function    3 clkbuf_8 (clock tree), 1 clkinvlp_4 (clock
                              tree load), 1 conb_1 (SET_B tie)
-kit taps and fill            69 tapvpwrvgnd_1, 341 fill
+kit taps and fill            69 tapvpwrvgnd_1, 330 fill
 flow wall time               130 s, synthesis to final GDS (145 core-seconds)
 ===========================  ===========================================
 
@@ -150,25 +152,24 @@ platform's rules. Both corners use that one extraction. The clock is propagated.
 ======  =================  ====================  ================  ===================
 corner  worst setup slack  setup path            worst hold slack  hold path
 ======  =================  ====================  ================  ===================
-tt      6.762 ns           pp4_reg to carry_reg  0.457 ns          cin2_reg to sum_reg
-ss      4.513 ns           pp4_reg to sum_reg    0.766 ns          cin2_reg to sum_reg
+tt      6.611 ns           pp4_reg to sum_reg    0.457 ns          cin2_reg to sum_reg
+ss      4.229 ns           pp4_reg to sum_reg    0.767 ns          cin2_reg to sum_reg
 ======  =================  ====================  ================  ===================
 
 The longest path at ss runs from pp4_reg through b_xor12/X_N, b_parity_mux, b_sum_xor
-and the S output of c_cmp42 to sum_reg. The slowest step is c_cmp42's X2 to S, 2.04 ns,
-driven by the 0.94 ns ramp that b_sum_xor's X_N inverter makes on c_cmp42's pass-gate input
-(24 fF). The worst path through a pass-gate output is the same path through b_xor12/X,
-which makes its 0.41 ns falling edge on 12 fF of multiplexer inputs, with a slack of
-4.64 ns at ss. Through b_xor34/X the slack is 4.59 ns. Those two outputs are
-characterised from an ideal ramp on the input, where here they are driven by a
-flip-flop's Q with a 0.30 ns ramp at ss, so their delays are the least certain figures
-in the path. The input capacitance of a pass-gate input is the largest seen at the
-smallest load (the characterisation document), so the load behind an open pass gate is
-not in it either. With over 4.5 ns of slack at ss the block has room for these errors.
-The reset meets recovery with 8.24 ns (tt) and removal with 1.15 ns (ss) at least.
+and the S output of c_cmp42 to sum_reg. The slowest step is c_cmp42's X2 to S, 2.06 ns,
+driven by the 0.93 ns ramp that b_sum_xor's X_N inverter makes on c_cmp42's pass-gate input
+(23 fF). The worst path through the one pass-gate output in use, b_xor34/X, makes its
+0.29 ns falling edge on 8 fF, with a slack of 4.68 ns at ss. That output is
+characterised from an ideal ramp on the input, where here it is driven by a flip-flop's Q,
+and the input capacitance of a pass-gate input is the largest seen at the smallest load,
+so the load behind an open pass gate is not in it. The register path bench of the
+characterisation document holds emq_xnx2b_1 at its full limit, and with over 4.2 ns of
+slack at ss the block has further room. The reset meets recovery with 8.25 ns (tt) and
+removal with 1.15 ns (ss) at least.
 ``check_setup`` finds no untimed endpoint and no unclocked register, and the script
 fails if it does. The 21 drivers that the report lists without parasitics are the
-outputs left open: 16 Q_N, cin1_reg's Q, b_xor34/X_N, b_sum_xor/X, the tie's LO and the
+outputs left open: 16 Q_N, cin1_reg's Q, b_xor12/X, b_sum_xor/X, the tie's LO and the
 clock tree's dummy load.
 
 The timing has limits that a signed-off block would not. One extraction with the

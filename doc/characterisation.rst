@@ -54,11 +54,12 @@ output load (pF)       0.0005, 0.00172, 0.0059, 0.0203, 0.0696
 =====================  =========================================================
 
 The transitions span what the kit's hd cells give their neighbours and the loads span the
-kit's drive-1 range, so a cell of ours is tabled wherever an hd row drives and loads it.
-Both are log-spaced over the kit's own end points, and the centre point (0.1225 ns,
-5.9 fF) is also a grid point of the kit's 7 by 7 tables, which makes the comparison
-below direct. Inputs carry ``max_transition`` 1.5 ns and outputs ``max_capacitance``
-0.0696 pF, the ends of the grid.
+kit's drive-1 range. Both are log-spaced over the kit's own end points, and the centre
+point (0.1225 ns, 5.9 fF) is also a grid point of the kit's 7 by 7 tables, which makes
+the comparison below direct. Inputs carry ``max_transition`` 1.5 ns and outputs
+``max_capacitance`` 0.0696 pF, the ends of the grid, except X of emq_xnx2_1, which carries
+0.0059 pF (see Pass-gate outputs). Within those limits a cell of ours is tabled wherever
+an hd row drives and loads it.
 
 Measurements
 ------------
@@ -96,6 +97,42 @@ charge, so taking C V^2 off the supply's energy would give a large negative ener
 pass-gate inputs (B of emq_xnx2_1 and emq_xnx2b_1, and the data inputs of emq_mux2_1 and
 emq_cmp42_1) also show a capacitance that depends on the side state and on the load
 beyond the pass gate. The Liberty gives the largest, taken at the smallest load.
+
+Pass-gate outputs
+-----------------
+
+X of emq_xnx2_1 and of emq_xnx2b_1 is joined to an input by an open pass gate, so the
+input's driver charges X's load. In emq_xnx2_1 that also happens while the input holds
+still: with A high and B falling, MP2 charges X from A's driver, an edge that no arc
+holds. The tables come from ideal sources and the pin capacitance from the smallest load,
+so neither carries the driver's share, and the cell's ``max_capacitance`` has to keep X's
+load small enough that the tables still bound the path.
+
+``benches/register_path.tcl`` measures that bound. Two of the kit's
+sky130_fd_sc_hd__dfxtp_1 launch A and B, and X and X_N each drive the D pin of another
+and a wire. OpenSTA reads the kit's Liberty and ours at the corner and gives the least
+clock period, with a 0.05 ns clock edge and no skew. The extracted cell and the kit's
+flip-flops (from its SPICE netlist) then run at exactly that period for 12 cycles, one
+input toggling every cycle and the other held low or high, and the 16 captures of the
+last 8 cycles are compared with A ^ B and its complement. Each cell gets four load runs:
+every output at 20.3 fF or its limit if that is lower, every output at its limit, and
+each output alone at its limit with the other carrying only the D pin.
+
+=============  ========================  ======================================
+cell           X ``max_capacitance``     wrong captures of 256 (tt, ss)
+=============  ========================  ======================================
+emq_xnx2_1     0.0059 pF                 0, 0
+emq_xnx2b_1    0.0696 pF                 0, 0
+=============  ========================  ======================================
+
+The figures come from ``signoff sim signoff/emq.toml xnx2_register_path`` and
+``xnx2b_register_path``, and sign-off's spec rows of the same names hold both cells at
+zero. emq_xnx2_1 fails with a larger limit. With 20.3 fF on X, A toggling and B low, A's
+driver, which OpenSTA loads with the 11.8 fF pin capacitance alone, charges X through
+MP2 later than the tables allow for, and 4 captures at tt go wrong. With 69.6 fF the
+B-toggling case above fails at both corners. emq_xnx2b_1 captures right in every run at
+the grid's full load, so it keeps the grid's limit, and so does X_N of both cells, which
+comes from an inverter.
 
 Windows and steps
 -----------------

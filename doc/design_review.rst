@@ -535,10 +535,13 @@ by a run, the rest by reasoning.
      - The block document.
    * - 49
      - Pass-gate inputs are characterised without the load behind an open gate, so the
-       flip-flop that drives one is timed with too small a load.
-     - minor
-     - None yet; the block document states it, and the slack at ss is 4.5 ns.
-     - The block document.
+       flip-flop that drives one is timed with too small a load. A register path through
+       emq_xnx2_1 with 20.3 fF on X lost captures at OpenSTA's period.
+     - serious
+     - X of emq_xnx2_1 declares ``max_capacitance`` 5.9 fF, within which the path keeps
+       every capture at tt and ss. The pin capacitance still leaves the load out.
+     - Sign-off's spec rows xnx2_register_path and xnx2b_register_path
+       (``benches/register_path.tcl``).
    * - 50
      - The list of drivers without parasitics added up to 19, not 21: 16 Q_N are open,
        not 14.

@@ -211,14 +211,24 @@ expect_error "specify: a Liberty group that is never closed stops the parser" \
 
 file delete -force $work
 
-# Limits in the committed Liberty: every output's max_capacitance is the largest load of
-# its tables and every input's max_transition the largest input transition. Only the 5
-# by 5 tables count, since constraint tables have a grid of their own.
+# Limits in the committed Liberty: every output's max_capacitance is its cell's limit, the
+# largest load of its tables unless the cell lowers it, and every input's max_transition
+# the largest input transition. Only the 5 by 5 tables count, since constraint tables have
+# a grid of their own.
+expect_value "limits: an output keeps the largest load of the grid" [char::max_load emq_xnx2_1 X_N] 0.0696
+expect_value "limits: X of emq_xnx2_1 is lowered to 5.9 fF" [char::max_load emq_xnx2_1 X] 0.0059
+expect_error "limits: an output the cell lacks stops the writer" {char::max_load emq_xnx2_1 Y} "*has no output Y"
+foreach {limit verdict} {0.0697 outside 0.00049 outside 0.0696 inside 0.0005 inside} {
+    set saved $char::cells
+    dict set char::cells emq_xnx2_1 max_load X $limit
+    set result [expr {[catch {char::max_load emq_xnx2_1 X}] ? "outside" : "inside"}]
+    set char::cells $saved
+    expect_value "limits: a lowered limit of $limit pF lies $verdict the load grid" $result $verdict
+}
 foreach corner {emq_tt_025C_1v80 emq_ss_100C_1v60} {
     set handle [open [file join $test_root lib $corner.lib]]
     set text [read $handle]
     close $handle
-    set outputs [regexp -all -inline {max_capacitance : ([0-9.e-]+);} $text]
     set inputs [regexp -all -inline {max_transition : ([0-9.e-]+);} $text]
     set loads {}
     set slews {}
@@ -228,12 +238,16 @@ foreach corner {emq_tt_025C_1v80 emq_ss_100C_1v60} {
     }
     set loads [lsort -unique $loads]
     set slews [lsort -unique $slews]
-    set largest_load [string trim [lindex [split [lindex $loads 0] ,] end] {")}]
     set largest_slew [string trim [lindex [split [lindex $slews 0] ,] end] {")}]
     set wrong {}
-    foreach {line value} $outputs {
-        if {$value != $largest_load} {
-            lappend wrong "max_capacitance $value"
+    set outputs 0
+    foreach body [lrange [split [string map [list "\n    cell (\"" \x01] $text] \x01] 1 end] {
+        set cell [lindex [split $body \"] 0]
+        foreach {match pin limit} [regexp -all -inline {pin \("([^"]+)"\) \{\s*direction : "output";\s*function : "[^"]*";\s*max_capacitance : ([0-9.e-]+);} $body] {
+            incr outputs
+            if {$limit != [char::max_load $cell $pin]} {
+                lappend wrong "$cell $pin max_capacitance $limit"
+            }
         }
     }
     foreach {line value} $inputs {
@@ -243,6 +257,6 @@ foreach corner {emq_tt_025C_1v80 emq_ss_100C_1v60} {
     }
     expect_value "limits: $corner has one load grid and one transition grid" \
         [list [llength $loads] [llength $slews]] {1 1}
-    expect_value "limits: $corner puts max_capacitance and max_transition at the ends of its grid" \
-        [list [expr {[llength $outputs] > 0 && [llength $inputs] > 0}] $wrong] {1 {}}
+    expect_value "limits: $corner gives each output its cell's max_capacitance and each input the largest transition" \
+        [list $outputs [expr {[llength $inputs] > 0}] $wrong] {10 1 {}}
 }

@@ -44,13 +44,15 @@ module column (
   //   S      = parity ^ CIN       (X_N of an XOR of parity and !CIN)
   //   C      = parity ? CIN : X4  (inverting multiplexer on the complements)
   //   COUT   = (X1 ^ X2) ? X3 : X1
+  // X of emq_xnx2_1 may carry 5.9 fF, less than a select pin and its wire, so both
+  // multiplexers take X_N and swap their data
   wire b_x12, b_x12_n, b_x34, b_x34_n, b_parity, b_sum_n, b_sum, b_carry, b_cout;
   emq_xnx2_1  b_xor12 (.A(pp_q[4]), .B(pp_q[5]), .X(b_x12), .X_N(b_x12_n));
   emq_xnx2b_1 b_xor34 (.A(pp_q[6]), .B(pp_q[7]), .X(b_x34), .X_N(b_x34_n));
-  emq_mux2_1  b_parity_mux (.A0(b_x12_n), .A1(b_x12), .S(b_x34), .Y(b_parity));
+  emq_mux2_1  b_parity_mux (.A0(b_x34), .A1(b_x34_n), .S(b_x12_n), .Y(b_parity));
   emq_xnx2_1  b_sum_xor (.A(b_parity), .B(cin_q_n[1]), .X(b_sum_n), .X_N(b_sum));
   emq_mux2_1  b_carry_mux (.A0(pp_q_n[7]), .A1(cin_q_n[1]), .S(b_parity), .Y(b_carry));
-  emq_mux2_1  b_cout_mux (.A0(pp_q_n[4]), .A1(pp_q_n[6]), .S(b_x12), .Y(b_cout));
+  emq_mux2_1  b_cout_mux (.A0(pp_q_n[6]), .A1(pp_q_n[4]), .S(b_x12_n), .Y(b_cout));
 
   // compressor c
   wire c_sum, c_carry, c_cout;
