@@ -125,7 +125,7 @@ into the OBS, and the committed LEFs carry them.
 Results
 -------
 
-All figures are from ``make block block-test block-timing`` at commit 10c7988, on 8 cores
+All figures are from ``make block block-test block-timing`` at commit 4509d13, on 8 cores
 with nothing else running.
 
 ===========================  ===========================================
@@ -142,7 +142,8 @@ emq_xnx2b_1                  1
 kit cells with a function    3 clkbuf_8 (clock tree), 1 clkinvlp_4 (clock
                              tree load), 1 conb_1 (SET_B tie)
 kit taps and fill            69 tapvpwrvgnd_1, 330 fill
-flow wall time               130 s, synthesis to final GDS (145 core-seconds)
+flow wall time               84 s, synthesis to final GDS (101
+                             core-seconds with the tests and timing)
 ===========================  ===========================================
 
 OpenSTA (``block/timing.tcl``) reads the final netlist, the kit's Liberty and ours at the
