@@ -133,9 +133,8 @@ proc path::kit_pin_capacitance {liberty} {
     return $value
 }
 
-# The runs, each a wire on every output in pF: every output at 20.3 fF or at its limit
-# if that is lower, every output at its limit, and each output alone at its limit with
-# the others carrying only the capture flop.
+# The runs, each a wire on every output in pF: every output at 20.3 fF or at its limit if
+# that is lower, and every output at its limit
 proc path::load_runs {limits capture_d} {
     set runs {}
     dict for {output limit} $limits {
@@ -145,7 +144,21 @@ proc path::load_runs {limits capture_d} {
         dict set runs mid $output [expr {min(0.0203, $limit) - $capture_d}]
         dict set runs limit $output [expr {$limit - $capture_d}]
     }
+    return $runs
+}
+
+# Each output alone at its limit, the others carrying only the capture flop, so that its
+# own path sets the period. The output that sets it with every output at its limit needs
+# no run of its own.
+proc path::lone_runs {limits capture_d critical} {
+    if {![dict exists $limits $critical]} {
+        error "the critical output $critical is not an output of the cell"
+    }
+    set runs {}
     dict for {output limit} $limits {
+        if {$output eq $critical} {
+            continue
+        }
         dict for {other unused} $limits {
             set wire [expr {$other eq $output ? $limit - $capture_d : 0}]
             dict set runs limit_[string tolower $output]_only $other $wire
@@ -170,6 +183,19 @@ proc path::timing_script {libraries verilog wires} {
     lappend lines "report_checks -path_delay max -fields {slew cap} -digits 5"
     lappend lines "puts \"path slack \[sta::format_time \[sta::worst_slack_cmd max\] 5\]\""
     return [join $lines \n]\n
+}
+
+# the output whose capture flop ends OpenSTA's worst path
+proc path::read_critical {log outputs} {
+    if {![regexp -line {^Endpoint: capture_(\S+) } $log -> net]} {
+        error "OpenSTA gave no endpoint"
+    }
+    foreach output $outputs {
+        if {[string tolower $output] eq $net} {
+            return $output
+        }
+    }
+    error "OpenSTA's worst path ends at capture_$net, the capture of no output"
 }
 
 # least period from the OpenSTA log: the 100 ns clock less the worst setup slack
@@ -355,16 +381,24 @@ proc path::main {arguments} {
     set ports [cell_ports $netlist $name]
     set capture_d [kit_pin_capacitance $kit]
 
-    set runs [load_runs [output_limits $ours $name] $capture_d]
+    set limits [output_limits $ours $name]
+    set runs [load_runs $limits $capture_d]
 
     cd $folder
     file copy -force [file join [environment PDK_ROOT] sky130A libs.tech combined spinit] .spiceinit
     write_file register_path.v [netlist $name]
     set total 0
     set report {}
-    dict for {run wires} $runs {
+    while {[dict size $runs] > 0} {
+        set run [lindex [dict keys $runs] 0]
+        set wires [dict get $runs $run]
+        set runs [dict remove $runs $run]
         write_file timing_$run.tcl [timing_script [list $kit $ours] register_path.v $wires]
-        set period [read_period [run [list sta -no_init -no_splash -exit timing_$run.tcl] timing_$run.log]]
+        set log [run [list sta -no_init -no_splash -exit timing_$run.tcl] timing_$run.log]
+        set period [read_period $log]
+        if {$run eq "limit"} {
+            set runs [dict merge $runs [lone_runs $limits $capture_d [read_critical $log [dict keys $limits]]]]
+        }
         write_file path_$run.sp [deck $name $ports $period $wires $vdd]
         set wrong [judge [run [list ngspice -b path_$run.sp] path_$run.log] $vdd]
         set count 0

@@ -114,12 +114,14 @@ and a wire. OpenSTA reads the kit's Liberty and ours at the corner and gives the
 clock period, with a 0.05 ns clock edge and no skew. The extracted cell and the kit's
 flip-flops (from its SPICE netlist) then run at exactly that period for 12 cycles, one
 input toggling every cycle and the other held low or high, and the 16 captures of the
-last 8 cycles are compared with A ^ B and its complement. Each cell gets four load runs:
-every output at 20.3 fF or its limit if that is lower, every output at its limit, and
-each output alone at its limit with the other carrying only the D pin.
+last 8 cycles are compared with A ^ B and its complement. Each cell gets three load runs:
+every output at 20.3 fF or its limit if that is lower, every output at its limit, and X
+alone at its limit with X_N carrying only the D pin, since with both at their limits the
+path through X_N sets the period. The bench gives each output whose path does not set
+that period such a run of its own.
 
 =============  ========================  ======================================
-cell           X ``max_capacitance``     wrong captures of 256 (tt, ss)
+cell           X ``max_capacitance``     wrong captures of 192 (tt, ss)
 =============  ========================  ======================================
 emq_xnx2_1     0.0059 pF                 0, 0
 emq_xnx2b_1    0.0696 pF                 0, 0

@@ -47,9 +47,21 @@ proc rounded {runs} {
     return $result
 }
 expect_value "load runs: X limited below 20.3 fF, X_N above it" [rounded [path::load_runs {X 0.0059 X_N 0.0696} 0.0017]] \
-    {mid {X 0.0042 X_N 0.0186} limit {X 0.0042 X_N 0.0679} limit_x_only {X 0.0042 X_N 0.0000} limit_x_n_only {X 0.0000 X_N 0.0679}}
+    {mid {X 0.0042 X_N 0.0186} limit {X 0.0042 X_N 0.0679}}
 expect_value "load runs: the same with the outputs the other way round" [rounded [path::load_runs {X 0.0696 X_N 0.0059} 0.0017]] \
-    {mid {X 0.0186 X_N 0.0042} limit {X 0.0679 X_N 0.0042} limit_x_only {X 0.0679 X_N 0.0000} limit_x_n_only {X 0.0000 X_N 0.0042}}
+    {mid {X 0.0186 X_N 0.0042} limit {X 0.0679 X_N 0.0042}}
+expect_value "lone runs: X alone where X_N ends the worst path" [rounded [path::lone_runs {X 0.0059 X_N 0.0696} 0.0017 X_N]] \
+    {limit_x_only {X 0.0042 X_N 0.0000}}
+expect_value "lone runs: X_N alone where X ends it" [rounded [path::lone_runs {X 0.0059 X_N 0.0696} 0.0017 X]] \
+    {limit_x_n_only {X 0.0000 X_N 0.0679}}
+expect_error "lone runs: a critical output the cell lacks fails" {path::lone_runs {X 0.0059 X_N 0.0696} 0.0017 Y} "*Y is not an output*"
+expect_value "critical output: the capture of X_N" \
+    [path::read_critical "Startpoint: launch_a (rising)\nEndpoint: capture_x_n (rising edge-triggered)\n" {X X_N}] X_N
+expect_value "critical output: the capture of X" \
+    [path::read_critical "Endpoint: capture_x (rising edge-triggered)\n" {X X_N}] X
+expect_error "critical output: no endpoint fails" {path::read_critical "No paths found.\n" {X X_N}} "OpenSTA gave no endpoint"
+expect_error "critical output: an endpoint of no output fails" \
+    {path::read_critical "Endpoint: capture_y (rising)\n" {X X_N}} "*capture of no output"
 expect_ok "load runs: a limit equal to the capture flop's D" {path::load_runs {X 0.0017 X_N 0.0696} 0.0017}
 expect_error "load runs: a limit just under the capture flop's D fails" \
     {path::load_runs {X 0.00169 X_N 0.0696} 0.0017} "*of X is less than the capture flop's D"
