@@ -92,11 +92,11 @@ proc char::window {name corner slew load} {
     return [dict create ramp $ramp rise $rise fall $fall stop $stop]
 }
 
-# Largest time step: the cell's own step, for its fastest edges, and up to 20 ps for slow
-# ramps. Over the grid, 5 ps held every delay and transition of emq_xnx2_1 within 2 ps of a
-# 1 ps run, and 10 ps those of one side state of emq_cmp42_1 within 2 ps of a 5 ps run.
-proc char::largest_step {name ramp} {
-    return [expr {max([dict get [cell $name] step], min(0.02, $ramp / 50.0))}]
+# Largest time step: the cell's own, sized for its fastest output edges. Behind their
+# output stages the outputs switch in tens of picoseconds however slow the input ramp is,
+# so the step is the same at every ramp.
+proc char::largest_step {name} {
+    return [dict get [cell $name] step]
 }
 
 # the state code of a side state, for names in the results
@@ -173,7 +173,7 @@ proc char::timing_deck {name corner netlist pin} {
                 lappend lines "alterparam ramp=${ramp}n" "alterparam load=${load}p"
                 lappend lines "alterparam rise=${rise}n" "alterparam fall=${fall}n"
                 lappend lines "reset"
-                lappend lines "tran 1p ${stop}n 0 [largest_step $name $ramp]n"
+                lappend lines "tran 1p ${stop}n 0 [largest_step $name]n"
                 set names {}
                 foreach {edge start end} [list rise $rise $fall fall $fall $stop] {
                     lappend lines "meas tran charge_$edge integ i(VSUPPLY) from=${start}n to=${end}n"
@@ -246,7 +246,7 @@ proc char::state_deck {name corner netlist} {
                 lappend lines "alterparam level_$input=$level"
             }
             lappend lines "alterparam swing_$pin=1" "reset"
-            lappend lines "tran 1p ${stop}n 0 [largest_step $name $ramp]n"
+            lappend lines "tran 1p ${stop}n 0 [largest_step $name]n"
             lappend lines "meas tran charge_rise integ i(V$pin) from=${rise}n to=${fall}n"
             lappend lines "meas tran charge_fall integ i(V$pin) from=${fall}n to=${stop}n"
             lappend lines "echo \"emq point [state_code $side] $pin\""

@@ -319,7 +319,7 @@ proc char::flop_state_deck {name corner netlist} {
         lappend lines "alterparam high_$pin=[expr {1 - [dict get $state $pin]}]" "alterparam ramp_$pin=[ns $ramp]"
         lappend lines "alterparam edge_$pin=[ns [expr {$rise + $ramp / 2}]]" "alterparam span_$pin=[ns [expr {$fall - $rise}]]"
         lappend lines "alterparam stored=$stored" "reset"
-        lappend lines "tran 1p [ns $stop] 0 [ns [largest_step $name $ramp]]"
+        lappend lines "tran 1p [ns $stop] 0 [ns [largest_step $name]]"
         foreach {edge from to} [list first $rise $fall second $fall $stop] {
             lappend lines "meas tran charge_$edge integ i(V$pin) from=[ns $from] to=[ns $to]"
             lappend lines "meas tran supply_$edge integ i(VSUPPLY) from=[ns $from] to=[ns $to]"

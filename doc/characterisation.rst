@@ -144,9 +144,18 @@ the cell's row in ``char/library.tcl``, stretched 1.8 times at ss. The values we
 from runs in which each output's last crossing of 2% and 98% of the supply was found at
 the corners of the grid, with some margin. The characteriser stops if an output has not
 come within 5% of its rail by the end of its window. The largest time step is 5 ps for
-the single-row cells and 10 ps for emq_cmp42_1, and up to 20 ps on slow ramps. Over the
-grid, 5 ps held every delay and transition of emq_xnx2_1 within 2 ps of a 1 ps run, and
-10 ps those of one side state of emq_cmp42_1 within 2 ps of a 5 ps run.
+the single-row cells and 10 ps for emq_cmp42_1 at every input transition. It is set by
+the output edge, not by the input ramp: behind their output stages the outputs switch in
+tens of picoseconds however slow the input is, and the 20 and 80% points of such an edge
+need several time points between them. Over the grid, 5 ps held every delay and
+transition of emq_xnx2_1 within 2 ps of a 1 ps run, and 10 ps those of one side state of
+emq_cmp42_1 within 2 ps of a 5 ps run. For the slow rows, every delay and transition of
+the four combinational cells at 0.4287 and 1.5 ns and at 0.5 and 69.6 fF, in every side
+state, lies within 5% or 2 ps of a run at a 1 ps step (2 ps for emq_cmp42_1) at both
+corners. The largest error is in X1 to S falling of emq_cmp42_1 at 0.4287 ns and 0.5 fF,
+1.65 ps (28.78 against 27.13 ps) at tt, 0.82 of the bound. Sign-off's spec row
+mux2_slow_transition holds one such entry, Y of emq_mux2_1 rising from S at 1.5 ns and
+0.5 fF, against a 1 ps run whose step, halved, moves it by 0.01 ps.
 
 Flip-flops
 ----------
