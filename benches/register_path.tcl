@@ -7,8 +7,10 @@ set root [file dirname $bench_folder]
 foreach part {corners verilog} {
     source [file join $root char $part.tcl]
 }
+source [file join $bench_folder command.tcl]
 
 namespace eval path {
+    namespace path ::bench
     variable cycles 12
     variable judged {4 11}
     variable clock_slew 0.05
@@ -26,28 +28,10 @@ namespace eval path {
     }
 }
 
-proc path::read_file {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc path::write_file {path text} {
     set handle [open $path w]
     puts -nonewline $handle $text
     close $handle
-}
-
-proc path::environment {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "$name is not set; signoff runs this bench"
-    }
-    return $env($name)
 }
 
 # the kit's Liberty of a corner, by its process, temperature and supply
@@ -68,13 +52,6 @@ proc path::kit_subcircuit {name} {
         error "$path has no subcircuit $name"
     }
     return [string range $text [expr {$start + 1}] [expr {$end + 5}]]
-}
-
-proc path::cell_ports {netlist name} {
-    if {![regexp -nocase -lineanchor "^\\.subckt\\s+$name\\s+(\[^\n\]*)$" [read_file $netlist] -> ports]} {
-        error "$netlist has no subcircuit $name"
-    }
-    return [string trim $ports]
 }
 
 # max_capacitance of each output of a cell in our Liberty, in pF
@@ -368,7 +345,6 @@ proc path::main {arguments} {
     }
     set name [lindex $arguments 0]
     set corner [char::corner $spec [environment SIGNOFF_CORNER]]
-    set folder [environment SIGNOFF_DIR]
     set netlist [environment SIGNOFF_NETLIST]
     set vdd [dict get $corner vdd]
     set ours [file normalize [lindex [dict get $corner lib] 0]]
@@ -384,8 +360,7 @@ proc path::main {arguments} {
     set limits [output_limits $ours $name]
     set runs [load_runs $limits $capture_d]
 
-    cd $folder
-    file copy -force [file join [environment PDK_ROOT] sky130A libs.tech combined spinit] .spiceinit
+    enter_folder
     write_file register_path.v [netlist $name]
     set total 0
     set report {}

@@ -9,8 +9,10 @@ set root [file dirname $bench_folder]
 foreach part {corners verilog} {
     source [file join $root char $part.tcl]
 }
+source [file join $bench_folder command.tcl]
 
 namespace eval entry {
+    namespace path ::bench
     variable spec signoff/emq.limits.toml
     variable lower 20
     variable upper 80
@@ -18,24 +20,6 @@ namespace eval entry {
     variable settle 2.0
     variable bound_ps 2.0
     variable bound_share 0.05
-}
-
-proc entry::read_file {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc entry::environment {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "$name is not set; signoff runs this bench"
-    }
-    return $env($name)
 }
 
 # SIDE as a dict of input and level
@@ -239,15 +223,10 @@ proc entry::main {arguments} {
     set liberty [lindex [dict get $corner lib] 0]
     lassign [liberty_entry $liberty $name $pin $edge $output $side $transition $load] going value
 
-    set netlist [environment SIGNOFF_NETLIST]
-    if {![regexp -nocase -lineanchor "^\\.subckt\\s+$name\\s+(\[^\\n\]*)$" [read_file $netlist] -> ports]} {
-        error "$netlist has no subcircuit $name"
-    }
-    lassign [deck $name [string trim $ports] $pin $edge $side $transition $load $vdd $step] lines stop
+    set ports [cell_ports [environment SIGNOFF_NETLIST] $name]
+    lassign [deck $name $ports $pin $edge $side $transition $load $vdd $step] lines stop
     lappend lines {*}[control $output $going $vdd $stop $step]
-    set folder [environment SIGNOFF_DIR]
-    cd $folder
-    file copy -force [file join [environment PDK_ROOT] sky130A libs.tech combined spinit] .spiceinit
+    set folder [enter_folder]
     set handle [open entry.sp w]
     puts $handle [join $lines \n]
     close $handle

@@ -23,7 +23,7 @@ expect_value "case Liberty: D of the flop" [path::kit_pin_capacitance [file join
 expect_error "a Liberty without the flop fails" \
     {path::kit_pin_capacitance [file join $cases register_path_cell.lib]} "*has no pin D*"
 write $work/garbled.lib [string map {"capacitance : 0.0017;" "capacitance : low;"} \
-    [path::read_file [file join $cases register_path_kit.lib]]]
+    [bench::read_file [file join $cases register_path_kit.lib]]]
 expect_error "a garbled D capacitance fails" {path::kit_pin_capacitance $work/garbled.lib} "*gives no capacitance*"
 expect_error "a missing Liberty fails" {path::kit_pin_capacitance $work/none.lib} "no file *"
 expect_value "kit netlist: the flop's subcircuit, whole" \
