@@ -58,7 +58,8 @@ The build uses Magic with the kit's sky130A tech file, the QA kit Magic, tclsh w
 tcllib's json and `signoff run --only lef`, the characteriser tclsh, ngspice
 and `signoff extract`, and the tests tclsh, ngspice, Icarus Verilog and KLayout's Python
 module (`$PYTHON_EXE`), which also adds the cuts to each LEF. Sign-off runs netgen,
-ngspice, OpenSTA and KLayout itself. The block uses Yosys and OpenROAD in ORFS
+ngspice, OpenSTA and KLayout itself, and our two bench commands, which run tclsh,
+OpenSTA and ngspice. The block uses Yosys and OpenROAD in ORFS
 (`$FLOW_HOME`) on the sky130hd platform, Icarus Verilog and OpenSTA. Every package that
 the requirements name is installed here, so none has a stand-in.
 
@@ -74,6 +75,6 @@ the requirements name is installed here, so none has a stand-in.
 | lib/ | committed Liberty, one file per corner |
 | block/ | the column block: RTL, ORFS configuration and flow hooks, testbench, timing |
 | signoff/ | emq.toml, the locked emq.limits.toml, and pending |
-| benches/ | the specification's ngspice benches |
+| benches/ | the specification's ngspice benches, and the commands that sign-off runs at each corner: register paths through the pass-gate cells, one Liberty entry against a fine-step run |
 | tests/ | unit tests (`make test`), cases/ (test inputs we write), faults/ (planted patches) |
 | doc/ | template.rst, characterisation.rst, block.rst, qa_kit.rst, kit_review.md, design_review.rst, study.md |
