@@ -534,14 +534,12 @@ by a run, the rest by reasoning.
      - None yet; the block document states these limits.
      - The block document.
    * - 49
-     - Pass-gate inputs are characterised without the load behind an open gate, so the
-       flip-flop that drives one is timed with too small a load. A register path through
-       emq_xnx2_1 with 20.3 fF on X lost captures at OpenSTA's period.
+     - A kit register path through emq_xnx2_1 with 20.3 fF on X lost captures at
+       OpenSTA's period, since pass-gate inputs are characterised without the load
+       behind an open gate.
      - serious
-     - X of emq_xnx2_1 declares ``max_capacitance`` 5.9 fF, within which the path keeps
-       every capture at tt and ss. The pin capacitance still leaves the load out.
-     - Sign-off's spec rows xnx2_register_path and xnx2b_register_path
-       (``benches/register_path.tcl``).
+     - X declares ``max_capacitance`` 5.9 fF.
+     - Spec rows xnx2_register_path and xnx2b_register_path.
    * - 50
      - The list of drivers without parasitics added up to 19, not 21: 16 Q_N are open,
        not 14.
