@@ -356,3 +356,6 @@ Both tables come from ``CI=true bash .ci/run`` on a clean clone of commit 5bda96
 to two cores with ``taskset -c 6,7``. Before the decks loaded only the MOS models, the same
 run on commit 2b6dcae took 4,275 core-seconds of characterisation and 2,893 s of ``make
 check`` on two cores, so close to the 50 minutes that CI may take there.
+The cell's own step at every input transition (see Windows and steps) costs emq_cmp42_1
+about 8% more. Its X3 deck at tt, run alone before and after that change, took 216 and
+233 CPU seconds.
