@@ -20,14 +20,6 @@ proc bench::environment {name} {
     return $env($name)
 }
 
-# ports of a subcircuit, in the netlist's order
-proc bench::cell_ports {netlist name} {
-    if {![regexp -nocase -lineanchor "^\\.subckt\\s+$name\\s+(\[^\n\]*)$" [read_file $netlist] -> ports]} {
-        error "$netlist has no subcircuit $name"
-    }
-    return [string trim $ports]
-}
-
 # signoff's run folder, with the kit's ngspice settings
 proc bench::enter_folder {} {
     set folder [environment SIGNOFF_DIR]

@@ -4,9 +4,7 @@
 
 set bench_folder [file dirname [file normalize [info script]]]
 set root [file dirname $bench_folder]
-foreach part {corners verilog} {
-    source [file join $root char $part.tcl]
-}
+source [file join $root char char.tcl]
 source [file join $bench_folder command.tcl]
 
 namespace eval path {
@@ -26,12 +24,6 @@ namespace eval path {
         b_toggles_a_low  {toggling B held A level 0}
         b_toggles_a_high {toggling B held A level 1}
     }
-}
-
-proc path::write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
 }
 
 # the kit's Liberty of a corner, by its process, temperature and supply
@@ -248,11 +240,8 @@ proc path::deck {name ports period wires vdd} {
         }
         set nodes {}
         foreach port $ports {
-            switch -- $port {
-                VPWR - VPB {lappend nodes vdd}
-                VGND - VNB {lappend nodes 0}
-                default {lappend nodes [string tolower $port]_$label}
-            }
+            set node [char::port_node $port]
+            lappend nodes [expr {$node eq $port ? "[string tolower $port]_$label" : $node}]
         }
         lappend lines "XDUT_$label [join $nodes] $name"
         foreach output {x x_n} {
@@ -354,27 +343,27 @@ proc path::main {arguments} {
             error "no Liberty at $library"
         }
     }
-    set ports [cell_ports $netlist $name]
+    set ports [char::netlist_ports $netlist $name]
     set capture_d [kit_pin_capacitance $kit]
 
     set limits [output_limits $ours $name]
     set runs [load_runs $limits $capture_d]
 
     enter_folder
-    write_file register_path.v [netlist $name]
+    char::write_file register_path.v [netlist $name]
     set total 0
     set report {}
     while {[dict size $runs] > 0} {
         set run [lindex [dict keys $runs] 0]
         set wires [dict get $runs $run]
         set runs [dict remove $runs $run]
-        write_file timing_$run.tcl [timing_script [list $kit $ours] register_path.v $wires]
+        char::write_file timing_$run.tcl [timing_script [list $kit $ours] register_path.v $wires]
         set log [run [list sta -no_init -no_splash -exit timing_$run.tcl] timing_$run.log]
         set period [read_period $log]
         if {$run eq "limit"} {
             set runs [dict merge $runs [lone_runs $limits $capture_d [read_critical $log [dict keys $limits]]]]
         }
-        write_file path_$run.sp [deck $name $ports $period $wires $vdd]
+        char::write_file path_$run.sp [deck $name $ports $period $wires $vdd]
         set wrong [judge [run [list ngspice -b path_$run.sp] path_$run.log] $vdd]
         set count 0
         dict for {label number} $wrong {
@@ -385,7 +374,7 @@ proc path::main {arguments} {
         puts "wrong_$run = $count"
         incr total $count
     }
-    write_file captures.txt "run            case                  period  wrong of 16\n[join $report \n]\n"
+    char::write_file captures.txt "run            case                  period  wrong of 16\n[join $report \n]\n"
     puts "wrong_captures = $total"
 }
 

@@ -6,9 +6,7 @@
 
 set bench_folder [file dirname [file normalize [info script]]]
 set root [file dirname $bench_folder]
-foreach part {corners verilog} {
-    source [file join $root char $part.tcl]
-}
+source [file join $root char char.tcl]
 source [file join $bench_folder command.tcl]
 
 namespace eval entry {
@@ -85,9 +83,8 @@ proc entry::liberty_entry {liberty name pin edge output side transition load} {
         error "$liberty has no ${going}_transition of $name from $pin to $output"
     }
     set table [lindex $tables 0]
-    set template [lindex $table 1 0]
-    set row [index_position $library $table $template index_1 $transition]
-    set column [index_position $library $table $template index_2 $load]
+    set row [index_position $library $table index_1 $transition]
+    set column [index_position $library $table index_2 $load]
     set values [char::attribute $table values]
     set value [string trim [lindex [split [lindex $values $row] ,] $column]]
     if {![string is double -strict $value]} {
@@ -97,18 +94,10 @@ proc entry::liberty_entry {liberty name pin edge output side transition load} {
 }
 
 # position of a grid point in a table's index, its own or its template's
-proc entry::index_position {library table template index point} {
-    set points [char::attribute $table $index]
-    if {$points eq ""} {
-        foreach candidate [char::groups_of $library lu_table_template] {
-            if {[lindex $candidate 1 0] eq $template} {
-                set points [char::attribute $candidate $index]
-            }
-        }
-    }
+proc entry::index_position {library table index point} {
     set position 0
-    foreach value [split [lindex $points 0] ,] {
-        if {[string is double -strict [string trim $value]] && abs([string trim $value] - $point) < 1e-9} {
+    foreach value [char::table_index $library $table $index] {
+        if {[string is double -strict $value] && abs($value - $point) < 1e-9} {
             return $position
         }
         incr position
@@ -132,15 +121,9 @@ proc entry::deck {name ports pin edge side transition load vdd step} {
     set nodes {}
     set outputs {}
     foreach port $ports {
-        switch -- $port {
-            VPWR - VPB {lappend nodes vdd}
-            VGND - VNB {lappend nodes 0}
-            default {
-                lappend nodes $port
-                if {$port ne $pin && ![dict exists $side $port]} {
-                    lappend outputs $port
-                }
-            }
+        lappend nodes [char::port_node $port]
+        if {[char::port_node $port] eq $port && $port ne $pin && ![dict exists $side $port]} {
+            lappend outputs $port
         }
     }
     dict for {input level} $side {
@@ -223,13 +206,11 @@ proc entry::main {arguments} {
     set liberty [lindex [dict get $corner lib] 0]
     lassign [liberty_entry $liberty $name $pin $edge $output $side $transition $load] going value
 
-    set ports [cell_ports [environment SIGNOFF_NETLIST] $name]
+    set ports [char::netlist_ports [environment SIGNOFF_NETLIST] $name]
     lassign [deck $name $ports $pin $edge $side $transition $load $vdd $step] lines stop
     lappend lines {*}[control $output $going $vdd $stop $step]
     set folder [enter_folder]
-    set handle [open entry.sp w]
-    puts $handle [join $lines \n]
-    close $handle
+    char::write_file entry.sp [join $lines \n]\n
     if {[catch {exec ngspice -b entry.sp > entry.log 2>@1} message]} {
         error "ngspice failed ($message); log in $folder/entry.log"
     }
